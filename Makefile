@@ -4,6 +4,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/cinreg.toml
+CORE_CONFIG := signoff/cinreg_core.toml
 CORNER := tt_27c_1v20
 MAIN_BENCHES := regulate accuracy loadstep stability iq
 
@@ -19,13 +20,18 @@ xschem/%.sch: xschem/src/%.tcl xschem/gen/schgen.tcl
 
 # NETLISTS
 # xschem reads its user folder from HOME, so it gets one inside build/.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/cinreg_core.spice
 
 build/%.spice: xschem/%.sch
 	@mkdir -p build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build $<
 	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
+
+# CORE NETLIST
+# The drawn core is compared with the leaf cells and the hand-written level above them.
+build/cinreg_core.spice: $(NETLISTS) spice/cinreg_core.spice
+	cat $(NETLISTS) spice/cinreg_core.spice > $@
 
 # MAIN BENCHES AT TYPICAL
 sim: netlists
@@ -40,6 +46,7 @@ tcltest:
 
 signoff: netlists
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 pending:
 	@echo "== signoff/pending"
