@@ -16,22 +16,37 @@ vrange range_src 0 {range*vdd}
 rrange range_src range 10k
 xdut vin 0 vout vout vref en range cinreg
 rload vout 0 {rload}
+btemp celsius 0 v = temper
 
+* Start-up is judged at the end of each run, since VOUT is 0 V before EN
+* rises. Figures go to guard.txt for meas/guard.tcl.
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vin) v(celsius) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
 
 * Each run: range, load resistor (5 uA or full load at 0.8 V).
 compose ranges values 0 0 1 1
 compose loads values 160k 2.667k 160k 80
+set names = ( low_light low_full high_light high_full )
 let index = 0
-while index < length(ranges)
+foreach name $names
   let r = ranges[index]
   let l = loads[index]
   alterparam range = $&r
   alterparam rload = $&l
   reset
   tran 10n 60u
+  if index = 0
+    let temperature = v(celsius)[0]
+    echo temp $&temperature > guard.txt
+  end
+  set line = ( point $name )
+  foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+    meas tran probe find v($node) at=59.9u
+    set line = ( $line $&probe )
+    unlet probe
+  end
+  echo $line >> guard.txt
   let vv = v(vout)
   let tt = time
   meas tran vfinal avg v(vout) from=55u to=60u
@@ -51,14 +66,14 @@ while index < length(ranges)
     end
     let point = point - 1
   end
-  let settle_us = (tlast - 5.05u) * 1e6
-  let overshoot_pct = 100 * (vpeak - vfinal) / vfinal
-  if overshoot_pct < 0
-    let overshoot_pct = 0
+  let settle = (tlast - 5.05u) * 1e6
+  let overshoot = 100 * (vpeak - vfinal) / vfinal
+  if overshoot < 0
+    let overshoot = 0
   end
   echo "enable: range $&r load $&l final $&vfinal"
-  echo "settle_us = $&settle_us"
-  echo "overshoot_pct = $&overshoot_pct"
+  echo figure settle_us $&settle $name >> guard.txt
+  echo figure overshoot_pct $&overshoot $name >> guard.txt
   unlet vfinal vpeak
   let index = index + 1
 end

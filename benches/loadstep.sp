@@ -12,28 +12,52 @@ ren en vin 10k
 vrange range_src 0 pwl(0 {vdd*trange} 20u {vdd*trange} 20.1u {vdd})
 rrange range_src range 10k
 xdut vin 0 vout vout vref en range cinreg
+btemp celsius 0 v = temper
 
 * LOAD: 0.1 MA, UP AT 40 US, DOWN AT 61 US
 iload vout 0 pwl(0 100u 40u 100u 41u 10m 61u 10m 62u 100u)
 
+* Figures go to guard.txt, never to this log: meas/guard.tcl prints each one
+* only when the loop had gain at the points that it names.
 .control
 set num_threads=1
-save v(vout) v(xdut.xcore.hi)
+save v(vout) v(vin) v(celsius) v(xdut.xcore.hi) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
 
 * SETTLED HIGH RANGE
 alterparam trange = 1
 reset
 tran 5n 80u
+let temperature = v(celsius)[0]
+echo temp $&temperature > guard.txt
+
+* GUARD POINTS: BEFORE THE STEP, END OF THE HIGH LOAD, END OF THE RUN
+set points = ( before loaded released )
+compose instants values 39.9u 60.9u 79.9u
+let index = 0
+foreach point $points
+  let instant = instants[index]
+  set line = ( point $point )
+  foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+    meas tran probe find v($node) at=$&instant
+    set line = ( $line $&probe )
+    unlet probe
+  end
+  echo $line >> guard.txt
+  let index = index + 1
+end
+
 let vv = v(vout)
 let tt = time
 meas tran vbefore avg v(vout) from=35u to=40u
 meas tran vlowest min v(vout) from=40u to=61u
-meas tran vfinal avg v(vout) from=58u to=61u
+meas tran vloaded avg v(vout) from=58u to=61u
+meas tran vpeak max v(vout) from=61u to=80u
+meas tran vreleased avg v(vout) from=75u to=80u
 meas tran hion find v(xdut.xcore.hi) at=39u
 
 * Settling runs from the start of the edge to the last sample outside 1 %
 * of the final value, searched back from the end of the high-load span.
-let band = 0.01 * vfinal
+let band = 0.01 * vloaded
 let index = length(tt) - 1
 let tlast = -1
 while index >= 0
@@ -41,7 +65,7 @@ while index >= 0
     if tt[index] < 40u
       break
     end
-    if abs(vv[index] - vfinal) > band
+    if abs(vv[index] - vloaded) > band
       let tlast = tt[index]
       break
     end
@@ -49,13 +73,18 @@ while index >= 0
   let index = index - 1
 end
 if hion > 0.5 * v(vin)[0]
-  let undershoot_mv = (vbefore - vlowest) * 1000
-  let settle_us = (tlast - 40u) * 1e6
+  let undershoot = (vbefore - vlowest) * 1000
+  let settle = (tlast - 40u) * 1e6
   if tlast < 0
-    let settle_us = 0
+    let settle = 0
   end
-  echo "undershoot_mv = $&undershoot_mv"
-  echo "settle_us = $&settle_us"
+  let release = (vpeak - vreleased) * 1000
+  if release < 0
+    let release = 0
+  end
+  echo figure undershoot_mv $&undershoot before >> guard.txt
+  echo figure settle_us $&settle before loaded >> guard.txt
+  echo figure release_overshoot_mv $&release loaded released >> guard.txt
 else
   echo "loadstep: high range not on before the step"
 end
@@ -64,10 +93,17 @@ end
 alterparam trange = 0
 reset
 tran 5n 80u
+set line = ( point early )
+foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+  meas tran probe find v($node) at=39.9u
+  set line = ( $line $&probe )
+  unlet probe
+end
+echo $line >> guard.txt
 meas tran vbefore_early avg v(vout) from=35u to=40u
 meas tran vlowest_early min v(vout) from=40u to=61u
-let range_undershoot_mv = (vbefore_early - vlowest_early) * 1000
-echo "range_undershoot_mv = $&range_undershoot_mv"
+let range_undershoot = (vbefore_early - vlowest_early) * 1000
+echo figure range_undershoot_mv $&range_undershoot early >> guard.txt
 .endc
 
 .end

@@ -9,24 +9,39 @@ rref vref_src vref 50k
 ren en vin 10k
 rrange vin range 10k
 xdut vin 0 vout vout vref en range cinreg
+btemp celsius 0 v = temper
 
-* LOAD: RAMP FROM 20 US
-iload vout 0 pwl(0 20u 20u 20u 70u 1m 90u 1m 140u 20u)
+* LOAD: RAMP FROM 20 US, HOLDS OF 60 US
+* Each hold is 60 us, so that its last 40 us, where ripple is judged down to
+* 50 kHz, start 20 us after the ramp ends.
+iload vout 0 pwl(0 20u 20u 20u 70u 1m 130u 1m 180u 20u)
 
 .control
 set num_threads=1
-save v(vout)
-tran 5n 160u
+save v(vout) v(vin) v(celsius) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
+tran 5n 240u
 set wr_vecnames
 set wr_singlescale
 wrdata ramp.txt v(vout)
 
+* GUARD BEFORE THE RAMP
+let temperature = v(celsius)[0]
+echo temp $&temperature > guard.txt
+set line = ( point before )
+foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+  meas tran probe find v($node) at=19.9u
+  set line = ( $line $&probe )
+  unlet probe
+end
+echo $line >> guard.txt
+echo needs * before >> guard.txt
+
 * SPANS FOR THE RINGING MEASUREMENT
 let start = 20u
 let high_start = start + 50u
-let high_end = start + 70u
-let low_start = start + 120u
-let low_end = start + 140u
+let high_end = start + 110u
+let low_start = start + 160u
+let low_end = start + 220u
 echo hold high $&high_start $&high_end > ramp_times.txt
 echo hold low $&low_start $&low_end >> ramp_times.txt
 echo record $&start $&low_end >> ramp_times.txt

@@ -6,53 +6,71 @@
 .param first=1
 .param vother = {vdd < 1.2 ? 1.32 : 1.05}
 
-* SUPPLY, MOVED ACROSS ITS RANGE WHILE ASLEEP
-vin vin 0 pwl(0 {vdd} 120u {vdd} 130u {vother})
+* SUPPLY, MOVED ACROSS ITS RANGE BETWEEN JUDGED WINDOWS
+vin vin 0 pwl(0 {vdd} 105u {vdd} 115u {vother})
 vref vref_src 0 0.6
 rref vref_src vref 50k
 ren en vin 10k
 
-* RANGE: FALL, RISE, FALL, SUPPLY MOVE, RISE
-vlevel level 0 pwl(0 {first} 20u {first} 20.1u 0 60u 0 60.1u 1 100u 1 100.1u 0 160u 0 160.1u 1)
+* RANGE: FALL, RISE, SUPPLY MOVE, FALL, RISE
+vlevel level 0 pwl(0 {first} 20u {first} 20.1u 0 60u 0 60.1u 1 160u 1 160.1u 0 200u 0 200.1u 1)
 brange range_src 0 v = v(level) * v(vin)
 rrange range_src range 10k
 xdut vin 0 vout vout vref en range cinreg
 iload vout 0 100u
+btemp celsius 0 v = temper
 
+* Each transition is judged from its edge for 40 us, a window that holds no
+* other edge and no supply move. Figures go to guard.txt for meas/guard.tcl.
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vin) v(celsius) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
 
-* HIGH-RANGE START
+* HIGH-RANGE START, BOTH DIRECTIONS AT EACH END OF THE SUPPLY RANGE
 alterparam first = 1
 reset
-tran 10n 200u
-let vv = v(vout)
-let tt = time
-compose edges values 20u 60u 100u 160u
+tran 10n 240u
+let temperature = v(celsius)[0]
+echo temp $&temperature > guard.txt
+set names = ( fall rise fall_moved rise_moved )
+compose edges values 20u 60u 160u 200u
 let index = 0
-while index < length(edges)
+foreach name $names
   let edge = edges[index]
   let before = edge - 1u
   let after = edge + 40u
+  set line = ( point $name )
+  foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+    meas tran probe find v($node) at=$&before
+    set line = ( $line $&probe )
+    unlet probe
+  end
+  echo $line >> guard.txt
   meas tran vbefore find v(vout) at=$&before
   meas tran vmax max v(vout) from=$&edge to=$&after
   meas tran vmin min v(vout) from=$&edge to=$&after
-  let step_mv = 1000 * max(vmax - vbefore, vbefore - vmin)
-  echo "step_mv = $&step_mv"
+  let step = 1000 * max(vmax - vbefore, vbefore - vmin)
+  echo figure step_mv $&step $name >> guard.txt
   unlet vbefore vmax vmin
   let index = index + 1
 end
 
-* LOW-RANGE START, FIRST RISE AFTER POWER-UP
+* LOW-RANGE START, FIRST RISE
 alterparam first = 0
 reset
 tran 10n 100u
+set line = ( point first_rise )
+foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+  meas tran probe find v($node) at=59u
+  set line = ( $line $&probe )
+  unlet probe
+end
+echo $line >> guard.txt
 meas tran vbefore_first find v(vout) at=59u
 meas tran vmax_first max v(vout) from=60u to=100u
 meas tran vmin_first min v(vout) from=60u to=100u
-let step_mv = 1000 * max(vmax_first - vbefore_first, vbefore_first - vmin_first)
-echo "step_mv = $&step_mv"
+let step = 1000 * max(vmax_first - vbefore_first, vbefore_first - vmin_first)
+echo figure step_mv $&step first_rise >> guard.txt
 .endc
 
 .end

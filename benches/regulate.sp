@@ -14,18 +14,30 @@ brange range_src 0 v = {range} * v(vin)
 rrange range_src range 10k
 xdut vin 0 vout vout vref en range cinreg
 rload vout 0 {rload}
+btemp celsius 0 v = temper
 
+* Each range is judged at the end of its run. Figures go to guard.txt for
+* meas/guard.tcl.
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vin) v(celsius) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
 
 * LOW RANGE, 100 UA
 alterparam range = 0
 alterparam rload = 8k
 reset
 tran 20n 60u
+let temperature = v(celsius)[0]
+echo temp $&temperature > guard.txt
 meas tran vout_low avg v(vout) from=50u to=60u
-echo "vout = $&vout_low"
+set line = ( point low )
+foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+  meas tran probe find v($node) at=59.9u
+  set line = ( $line $&probe )
+  unlet probe
+end
+echo $line >> guard.txt
+echo figure vout $&vout_low low >> guard.txt
 
 * HIGH RANGE, 5 MA
 alterparam range = 1
@@ -33,7 +45,14 @@ alterparam rload = 160
 reset
 tran 20n 60u
 meas tran vout_high avg v(vout) from=50u to=60u
-echo "vout = $&vout_high"
+set line = ( point high )
+foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+  meas tran probe find v($node) at=59.9u
+  set line = ( $line $&probe )
+  unlet probe
+end
+echo $line >> guard.txt
+echo figure vout $&vout_high high >> guard.txt
 .endc
 
 .end

@@ -17,6 +17,7 @@ iload vout 0 {load}
 * PROBE
 vtian vout vsns dc 0 ac 0
 itian 0 vout dc 0 ac 0
+btemp celsius 0 v = temper
 
 .control
 set num_threads=1
@@ -25,6 +26,8 @@ set wr_vecnames
 * Each point: range, load and name. Every operating point is checked for a
 * running bias and the right range before its loop is measured, because a
 * failed op falls back to a transient one that can leave the bias dead.
+* Its node voltages go to guard.txt, and meas/guard.tcl passes its margins
+* on only when the loop has gain there.
 compose ranges values 0 0 1 1 1 1 1
 compose loads values 5e-6 300e-6 5e-6 10e-3 150e-6 200e-6 1e-3
 set names = ( low_light low_full high_light high_full high_150u high_200u high_1m )
@@ -36,6 +39,10 @@ foreach name $names
   alterparam load = $&l
   reset
   op
+  if index = 0
+    let temperature = v(celsius)
+    echo temp $&temperature > guard.txt
+  end
   let bias = v(xdut.xcore.iamp)
   let hi = v(xdut.xcore.hi)
   let ok = 1
@@ -51,7 +58,15 @@ foreach name $names
       let ok = 0
     end
   end
+  echo needs pm_{$name}_deg $name >> guard.txt
+  echo needs fu_{$name}_hz $name >> guard.txt
   if ok = 1
+    set line = ( point $name )
+    foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+      let probe = v($node)
+      set line = ( $line $&probe )
+    end
+    echo $line >> guard.txt
     alter vtian acmag=1
     alter itian acmag=0
     ac dec 50 1 10g
@@ -64,7 +79,6 @@ foreach name $names
     alter vtian acmag=0
   else
     echo "stability: $name has no running bias (iamp $&bias, hi $&hi)"
-    echo no operating point > tian_{$name}.txt
   end
   let index = index + 1
 end

@@ -1,7 +1,7 @@
 namespace eval ring {
     variable window 2e-6   ;# s, ring_mv window
-    variable tail 5e-6     ;# s, end of each hold judged for ripple
-    variable average 1e-6  ;# s, centred moving average taken off for ripple
+    variable tail 40e-6    ;# s, end of each hold judged for ripple
+    variable average 20e-6 ;# s, centred moving average taken off for ripple
     variable grid 1e-9     ;# s, resampling step for ripple
     variable slack 1e-15   ;# s, rounding allowance on span edges
     variable fewest 10     ;# samples
@@ -199,9 +199,13 @@ proc ring::ring_mv {times volts record} {
 }
 
 # RIPPLE
-# Peak-to-peak of v minus its 1 us centred moving average, on a 1 ns grid over
-# the last 5 us of a hold. The average uses no data outside those 5 us, so the
-# difference is judged from 0.5 us after their start to 0.5 us before the end.
+# Peak-to-peak of v minus its 20 us centred moving average, on a 1 ns grid over
+# the last 40 us of a hold. The average takes out a straight line exactly and
+# passes every sine from 50 kHz up with at least 0.87 of its amplitude, all of
+# it at multiples of 50 kHz. A 300 kHz ring near the handover pole is seen
+# whole, where a 1 us average would keep only 0.14 of it. The average uses no
+# data outside those 40 us, so the difference is judged over their middle
+# 20 us.
 proc ring::ripple_mv {times volts name hold} {
     variable tail
     variable average

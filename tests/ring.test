@@ -72,8 +72,9 @@ proc spans {text} {
     spit [file join $::scratch ramp_times.txt] $text
 }
 
-# Usual spans for a 14 us waveform
-set usual "record 1e-6 1.4e-5\nhold high 2e-6 8e-6\nhold low 8e-6 1.4e-5\n"
+# Usual spans for a 90 us waveform, each hold a little over the 40 us that
+# ripple judges
+set usual "record 1e-6 9e-5\nhold high 4e-6 4.5e-5\nhold low 4.8e-5 9e-5\n"
 
 # Damped ring starting at t0: amplitude a in V, 5 MHz, tau 0.2 us. By hand, the
 # first peak is at t1 = atan(w tau) / w = 44.97 ns and the peak-to-peak of the
@@ -87,7 +88,7 @@ proc damped {t t0 a} {
 
 # KNOWN ANSWERS
 test ring-damped {damped ring: first cycle sets ring_mv, holds see almost nothing} -body {
-    wave 14e-6 {expr {0.8 + [damped $t 1.2e-6 0.010]}}
+    wave 90e-6 {expr {0.8 + [damped $t 1.2e-6 0.010]}}
     spans $usual
     set figures [lindex [measure [file join $scratch ramp.txt]] 1]
     list [near $figures ring_mv 12.670 0.05] [near $figures ripple_mv 0.0 0.05] \
@@ -95,22 +96,45 @@ test ring-damped {damped ring: first cycle sets ring_mv, holds see almost nothin
 } -result {ok ok ok ok}
 
 test ring-sustained {sustained 5.6 mV ring at 20 MHz passes through both figures} -body {
-    wave 14e-6 {expr {0.8 + 0.0028 * sin(2 * $::pi * 20e6 * $t)}}
+    wave 90e-6 {expr {0.8 + 0.0028 * sin(2 * $::pi * 20e6 * $t)}}
     spans $usual
     set figures [lindex [measure [file join $scratch ramp.txt]] 1]
     list [near $figures ring_mv 5.6 0.1] [near $figures ripple_mv 5.6 0.1] \
         [near $figures ripple_hold_high_mv 5.6 0.1] [near $figures ripple_hold_low_mv 5.6 0.1]
 } -result {ok ok ok ok}
 
-test ring-average-width {4 mV ripple at 1.5 MHz: the 1 us average takes back -0.212 of it} -body {
-    wave 14e-6 {expr {0.8 + 0.002 * sin(2 * $::pi * 1.5e6 * $t)}}
+test ring-average-width {4 mV ripple at 75 kHz: the 20 us average takes back -0.212 of it} -body {
+    wave 90e-6 {expr {0.8 + 0.002 * sin(2 * $::pi * 75e3 * $t)}}
     spans $usual
     set figures [lindex [measure [file join $scratch ramp.txt]] 1]
-    list [near $figures ring_mv 4.0 0.02] [near $figures ripple_mv [expr {4.0 * (1 + 2 / (3 * $pi))}] 0.05]
+    list [near $figures ring_mv [expr {4.0 * sin(0.15 * $pi)}] 0.02] \
+        [near $figures ripple_mv [expr {4.0 * (1 + 2 / (3 * $pi))}] 0.05]
+} -result {ok ok}
+
+test ring-sustained-300k {sustained 3 mV ring at 300 kHz, near the handover pole, on a settled level} -body {
+    wave 90e-6 {expr {0.8 + 0.0015 * sin(2 * $::pi * 300e3 * $t)}}
+    spans $usual
+    set figures [lindex [measure [file join $scratch ramp.txt]] 1]
+    list [near $figures ring_mv 3.0 0.02] [near $figures ripple_mv 3.0 0.05] \
+        [near $figures ripple_hold_high_mv 3.0 0.05] [near $figures ripple_hold_low_mv 3.0 0.05]
+} -result {ok ok ok ok}
+
+test ring-sustained-50k {sustained 2 mV ring at 50 kHz: the judged 20 us hold one whole period} -body {
+    wave 90e-6 {expr {0.8 + 0.001 * sin(2 * $::pi * 50e3 * $t + 0.7)}}
+    spans $usual
+    set figures [lindex [measure [file join $scratch ramp.txt]] 1]
+    list [near $figures ripple_hold_high_mv 2.0 0.02] [near $figures ripple_hold_low_mv 2.0 0.02]
+} -result {ok ok}
+
+test ring-settling {5 mV settling with a 1 us time constant before each hold: no ripple} -body {
+    wave 90e-6 {expr {0.8 + 0.005 * (exp(-$t / 1e-6) + ($t > 4.6e-5 ? exp(-($t - 4.6e-5) / 1e-6) : 0.0))}}
+    spans $usual
+    set figures [lindex [measure [file join $scratch ramp.txt]] 1]
+    list [near $figures ring_mv 5.0 0.01] [near $figures ripple_mv 0.0 0.01]
 } -result {ok ok}
 
 test ring-slow-ramp {2 mV/us ramp: ring_mv is 2 us of it, the moving average removes it} -body {
-    wave 14e-6 {expr {0.8 + 2e3 * $t}}
+    wave 90e-6 {expr {0.8 + 2e3 * $t}}
     spans $usual
     set figures [lindex [measure [file join $scratch ramp.txt]] 1]
     list [near $figures ring_mv 4.0 0.001] [near $figures ripple_mv 0.0 0.001]
@@ -118,7 +142,7 @@ test ring-slow-ramp {2 mV/us ramp: ring_mv is 2 us of it, the moving average rem
 
 test ring-sparse {samples 1.5 us apart: window edges are interpolated} -body {
     set lines [list "time v(vout)"]
-    for {set index 0} {$index <= 10} {incr index} {
+    for {set index 0} {$index <= 60} {incr index} {
         set time [expr {$index * 1.5e-6}]
         lappend lines [format "%.9e %.9e" $time [expr {0.8 + 1e3 * $time}]]
     }
@@ -129,7 +153,7 @@ test ring-sparse {samples 1.5 us apart: window edges are interpolated} -body {
 } -result {ok ok}
 
 test ring-signoff-dir {no argument: ramp.txt and ramp_times.txt from SIGNOFF_DIR} -body {
-    wave 14e-6 {expr {0.8 + 2e3 * $t}}
+    wave 90e-6 {expr {0.8 + 2e3 * $t}}
     spans $usual
     set env(SIGNOFF_DIR) $scratch
     set result [measure]
@@ -139,19 +163,19 @@ test ring-signoff-dir {no argument: ramp.txt and ramp_times.txt from SIGNOFF_DIR
 
 # WORST OF SEVERAL
 test ring-larger-first {larger ring first} -body {
-    wave 14e-6 {expr {0.8 + [damped $t 1.2e-6 0.010] + [damped $t 5e-6 0.005]}}
+    wave 90e-6 {expr {0.8 + [damped $t 1.2e-6 0.010] + [damped $t 5e-6 0.005]}}
     spans $usual
     near [lindex [measure [file join $scratch ramp.txt]] 1] ring_mv 12.670 0.05
 } -result ok
 
 test ring-larger-last {larger ring last} -body {
-    wave 14e-6 {expr {0.8 + [damped $t 1.2e-6 0.005] + [damped $t 5e-6 0.010]}}
+    wave 90e-6 {expr {0.8 + [damped $t 1.2e-6 0.005] + [damped $t 5e-6 0.010]}}
     spans $usual
     near [lindex [measure [file join $scratch ramp.txt]] 1] ring_mv 12.670 0.05
 } -result ok
 
 test ring-ripple-first {larger ripple in the first hold} -body {
-    wave 14e-6 {expr {0.8 + ($t < 8e-6 ? 0.0028 : 0.0014) * sin(2 * $::pi * 20e6 * $t)}}
+    wave 90e-6 {expr {0.8 + ($t < 4.6e-5 ? 0.0028 : 0.0014) * sin(2 * $::pi * 20e6 * $t)}}
     spans $usual
     set figures [lindex [measure [file join $scratch ramp.txt]] 1]
     list [near $figures ripple_mv 5.6 0.1] [near $figures ripple_hold_high_mv 5.6 0.1] \
@@ -159,8 +183,8 @@ test ring-ripple-first {larger ripple in the first hold} -body {
 } -result {ok ok ok}
 
 test ring-ripple-last {larger ripple in the last hold, listed first} -body {
-    wave 14e-6 {expr {0.8 + ($t < 8e-6 ? 0.0014 : 0.0028) * sin(2 * $::pi * 20e6 * $t)}}
-    spans "hold low 8e-6 1.4e-5\nhold high 2e-6 8e-6\nrecord 1e-6 1.4e-5\n"
+    wave 90e-6 {expr {0.8 + ($t < 4.6e-5 ? 0.0014 : 0.0028) * sin(2 * $::pi * 20e6 * $t)}}
+    spans "hold low 4.8e-5 9e-5\nhold high 4e-6 4.5e-5\nrecord 1e-6 9e-5\n"
     set figures [lindex [measure [file join $scratch ramp.txt]] 1]
     list [near $figures ripple_mv 5.6 0.1] [near $figures ripple_hold_high_mv 2.8 0.05] \
         [near $figures ripple_hold_low_mv 5.6 0.1]
@@ -169,7 +193,7 @@ test ring-ripple-last {larger ripple in the last hold, listed first} -body {
 # BAD INPUT
 # Every case starts from a good slow ramp and breaks one thing.
 proc broken {edit} {
-    wave 14e-6 {expr {0.8 + 2e3 * $t}}
+    wave 90e-6 {expr {0.8 + 2e3 * $t}}
     spans $::usual
     set path [file join $::scratch ramp.txt]
     set lines [split [string trim [slurp $path]] \n]
@@ -183,7 +207,7 @@ test ring-missing {missing ramp.txt} -body {
 } -result {1 0 1}
 
 test ring-missing-times {missing ramp_times.txt} -body {
-    wave 14e-6 {expr {0.8 + 2e3 * $t}}
+    wave 90e-6 {expr {0.8 + 2e3 * $t}}
     file delete [file join $scratch ramp_times.txt]
     failure [measure [file join $scratch ramp.txt]]
 } -result {1 0 1}
@@ -225,33 +249,33 @@ test ring-record-uncovered {record span past the data} -body {
 } -result {1 0 1}
 
 test ring-hold-uncovered {hold before the data} -body {
-    wave 14e-6 {expr {0.8 + 2e3 * $t}}
-    spans "record 1e-6 1.4e-5\nhold early -6e-6 2e-6\n"
+    wave 90e-6 {expr {0.8 + 2e3 * $t}}
+    spans "record 1e-6 9e-5\nhold early -3e-5 1.2e-5\n"
     failure [measure [file join $scratch ramp.txt]]
 } -result {1 0 1}
 
-test ring-hold-short {hold shorter than 5 us} -body {
-    wave 14e-6 {expr {0.8 + 2e3 * $t}}
-    spans "record 1e-6 1.4e-5\nhold high 10e-6 1.4e-5\n"
+test ring-hold-short {hold shorter than 40 us} -body {
+    wave 90e-6 {expr {0.8 + 2e3 * $t}}
+    spans "record 1e-6 9e-5\nhold high 5.2e-5 9e-5\n"
     failure [measure [file join $scratch ramp.txt]]
 } -result {1 0 1}
 
 test ring-times-garbled {ramp_times.txt with an unknown line} -body {
-    wave 14e-6 {expr {0.8 + 2e3 * $t}}
-    spans "record 1e-6 1.4e-5\nhold high 2e-6 8e-6\nstep 8e-6\n"
+    wave 90e-6 {expr {0.8 + 2e3 * $t}}
+    spans "record 1e-6 9e-5\nhold high 4e-6 4.5e-5\nstep 4.5e-5\n"
     failure [measure [file join $scratch ramp.txt]]
 } -result {1 0 1}
 
 test ring-times-no-record {ramp_times.txt without a record line} -body {
-    wave 14e-6 {expr {0.8 + 2e3 * $t}}
-    spans "hold high 2e-6 8e-6\n"
+    wave 90e-6 {expr {0.8 + 2e3 * $t}}
+    spans "hold high 4e-6 4.5e-5\n"
     failure [measure [file join $scratch ramp.txt]]
 } -result {1 0 1}
 
 # LONG RECORD
 test ring-200k {a record of 200k samples} -body {
     wave 200e-6 {expr {0.8 + 0.0028 * sin(2 * $::pi * 20e6 * $t)}}
-    spans "record 1e-6 2e-4\nhold high 7e-5 9e-5\nhold low 1.4e-4 1.6e-4\n"
+    spans "record 1e-6 2e-4\nhold high 5e-5 9e-5\nhold low 1.4e-4 1.8e-4\n"
     set figures [lindex [measure [file join $scratch ramp.txt]] 1]
     near $figures ring_mv 5.6 0.1
 } -result ok
