@@ -7,7 +7,7 @@ CONFIG := signoff/cinreg.toml
 CORNER := tt_27c_1v20
 MAIN_BENCHES := regulate accuracy loadstep stability iq
 
-.PHONY: all schematics netlists sim tcltest signoff pending test clean
+.PHONY: all schematics netlists sim tcltest signoff pending test crossings clean
 
 all: netlists
 
@@ -33,6 +33,26 @@ sim: netlists
 	    echo "== $$bench"; \
 	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench at the corners that crossings/cinreg_crossings.toml
+# adds, one corner at a time with its own supply, so that the accuracy bench
+# is not swept over both supplies. A missed row is reported, not stopped on.
+CROSSINGS := crossings/cinreg_crossings.toml
+CROSSING_BENCHES := bias_start accuracy stability
+CROSSING_CORNERS := ff_85c_1v05_bcs:1.05 ff_85c_1v05_wcs:1.05 ss_m40c_1v05_bcs:1.05 \
+    ss_85c_1v05_bcs:1.05 ff_m40c_1v32_bcs:1.32
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@for pair in $(CROSSING_CORNERS); do \
+	    corner=$${pair%%:*}; \
+	    echo "== $$corner"; \
+	    signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --at vdd=$${pair##*:} \
+	        --samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1; \
+	    tail -n 1 build/crossings/$$corner.txt; \
+	done
+	tclsh crossings/report.tcl build/crossings $(foreach pair,$(CROSSING_CORNERS),$(firstword $(subst :, ,$(pair)))) > doc/crossings.rst
 
 # CI
 tcltest:
