@@ -1,6 +1,3 @@
-# Usage: tclsh crossings/report.tcl FOLDER CORNER ... > doc/crossings.rst
-# FOLDER/CORNER holds what `signoff sim --out FOLDER/CORNER` left for one corner.
-
 proc slurp {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -81,6 +78,9 @@ proc heading {text mark} {
     return "$text\n[string repeat $mark [string length $text]]\n"
 }
 
+# MAIN
+# Usage: tclsh crossings/report.tcl FOLDER CORNER ... > doc/crossings.rst, where
+# FOLDER/CORNER holds what `signoff sim --out FOLDER/CORNER` left for one corner.
 proc main {arguments} {
     if {[llength $arguments] < 2} {
         puts stderr "usage: tclsh crossings/report.tcl FOLDER CORNER ..."
