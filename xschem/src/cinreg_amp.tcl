@@ -1,6 +1,9 @@
-ports VIN VSS VREF FB VSNS GATE IBIAS HIB
+ports VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP
 
 note "NMOS-input folded cascode, current-buffer compensation through CB1 into the output-side fold node"
+note "M6 is a regulated cascode: MBOOST, gated from FOLDR through the MLEVEL diode, drives CASR (BOOST and CASR are joined outside)"
+note "The fold nodes sit about 5.5 kT/q below VIN, the log of the density ratio of MBOOST and MLEVEL"
+note "Sources and sinks have a high-range section of nine units that the range switches bring in, so the density is the same in both ranges"
 
 # INPUT PAIR
 nmos M1 FOLDL FB TAIL VSS 8u 2u 2 "16 um2 a side, weak inversion"
@@ -8,29 +11,81 @@ nmos M2 FOLDR VREF TAIL VSS 8u 2u 2 "matches M1"
 nmos MTAIL TAIL IBIAS VSS VSS 2u 4u 1 "IBIAS/2, sets fu with Cb"
 
 # FOLDED SOURCES
-pmos M3 FOLDL BIASP VIN VIN 16u 2u 2 "tail/2 plus branch, 0.15 V at 10 uA"
-pmos M4 FOLDR BIASP VIN VIN 16u 2u 2 "matches M3"
-pmos M5 MIRROR CASP FOLDL VIN 16u 0.5u 4 "cascode, wide for low Vsg"
-pmos M6 GATE CASP FOLDR VIN 16u 0.5u 4 "matches M5, gm4 sets the Cb pole"
+pmos M3 FOLDL BIASP VIN VIN 12.5u 10u 1 "50 um2, pair half plus branch"
+pmos M4 FOLDR BIASP VIN VIN 13.125u 10u 1 "M3 plus the level diode's IBIAS/16"
+pmos M3H FOLDL BIASPH VIN VIN 112.5u 10u 9 "high-range section, same density"
+pmos M4H FOLDR BIASPH VIN VIN 118.125u 10u 9 "high-range section of M4"
 
-# CASCODED SINK MIRROR
-# The long NMOS has a low threshold, so the sink gate sits too low for a
-# wide-swing bias. Both stacked devices are diodes on the left instead.
-nmos M7 MIRROR MIRROR SINKL VSS 4u 3u 1 "stacked diode, cascode gate"
-nmos M8 GATE MIRROR SINKR VSS 4u 3u 1 "cascode, long for output resistance"
-nmos M9 SINKL SINKL VSS VSS 5u 5u 1 "25 um2 for matching"
-nmos M10 SINKR SINKL VSS VSS 5u 5u 1 "matches M9"
+# CASCODES
+# M5 shares the booster's output, so FOLDL follows FOLDR.
+pmos M5 SINKL CASR FOLDL VIN 8u 0.5u 2 "weak inversion in both ranges"
+pmos M6 GATE CASR FOLDR VIN 8u 0.5u 2 "matches M5, small gate for a fast booster"
 
-# BIAS BRANCHES
+# BOOSTER
+pmos MLEVEL LEVEL LEVEL FOLDR VIN 32u 0.25u 8 "low density, shifts FOLDR down to the booster gate"
+nmos MLEVELSINK LEVEL IBIAS VSS VSS 0.25u 4u 1 "IBIAS/16, same length as MBN"
+pmos MBOOST BOOST LEVEL VIN VIN 3u 0.25u 1 "density 400 times MLEVEL, about 6 kT/q"
+nmos MBOOSTLOAD BOOST IBIAS VSS VSS 10u 4u 1 "2.5 x IBIAS, same length as MBN"
+
+# BOOSTER COMPENSATION
+# Above the zero of RZERO and CZERO the booster's gain falls to about 6, and
+# FOLDR's pole closes its loop. The high range switches in a tenth of RZERO.
+rhigh RZERO BOOST ZERO 0.5u 40u "110 kOhm, booster gain near 2 above the zero"
+rhigh RZEROH BOOST ZEROH 0.5u 34u "92 kOhm, a tenth in the high range"
+pmos MZEROSW ZEROH SLOWHIB ZERO VIN 4u 0.13u 1 "low resistance beside RZEROH"
+cmim CZERO VIN ZERO 38u 38u "2.2 pF, zero a third of FOLDR's pole"
+cmim CLEVEL FOLDR LEVEL 8u 8u "0.1 pF, carries FOLDR to the booster gate above the diode's pole"
+
+# SINK MIRROR
+nmos M8 GATE VCASN SINKR VSS 16u 1u 4 "cascode, weak inversion in both ranges"
+nmos M9 SINKL SINKL VSS VSS 4u 20u 1 "Vgs above vdss at ff 85 C"
+nmos M10 SINKR SINKL VSS VSS 4u 20u 1 "matches M9"
+nmos M9H SINKL SINKLH VSS VSS 36u 20u 9 "high-range section"
+nmos M10H SINKR SINKLH VSS VSS 36u 20u 9 "matches M9H"
+
+# CASCODE BIAS
+# VCASN is the cascode's Vgs on a replica of the sink diode, so SINKR sits at
+# the Vgs of M9 in both ranges.
+pmos MCASFEED VCASN BIASP VIN VIN 2.5u 10u 1 "IBIAS/4"
+pmos MCASFEEDH VCASN BIASPH VIN VIN 22.5u 10u 9 "high-range section"
+nmos MCASN VCASN VCASN CASBASE VSS 4u 1u 1 "replica of M8"
+nmos MCASBASE CASBASE CASBASE VSS VSS 1u 20u 1 "replica of M9"
+nmos MCASBASEH CASBASE CASBASEH VSS VSS 9u 20u 9 "high-range section"
+
+# SOURCE BIAS
 nmos MBN IBIAS IBIAS VSS VSS 4u 4u 1 "IBIAS diode"
-nmos MBN2 BIASP IBIAS VSS VSS 4u 4u 1 "IBIAS into MBP"
-nmos MBN3 CASP IBIAS VSS VSS 4u 4u 1 "IBIAS into MBC"
-pmos MBP BIASP BIASP VIN VIN 2.5u 2u 1 "M3 runs at 6.4 x IBIAS"
-pmos MBC CASP CASP VIN VIN 0.5u 8u 1 "low range, 0.15 V or more on M3"
-pmos MBCS CASPHIGH SWITCHGATE VIN VIN 1u 0.13u 1 "high-range section switch"
-rhigh RSWITCH HIB SWITCHGATE 0.5u 1400u "4.4 MOhm, eases CASP between ranges"
-cmim CSWITCH VIN SWITCHGATE 36u 36u "2 pF to VIN, off at power-up"
-pmos MBCH CASP CASP CASPHIGH VIN 0.5u 2u 1 "high range, keeps M6 out of triode"
+nmos MBN2 BIASP IBIAS VSS VSS 1u 4u 1 "IBIAS/4 into MBP"
+pmos MBP BIASP BIASP VIN VIN 2.5u 10u 1 "M3 and M4 at twice its current"
+pmos MBPH BIASP BIASPH VIN VIN 22.5u 10u 9 "high-range section"
+
+# TOP OF THE SWING
+# TOP is a replica of the fold nodes for the leakage-tracking sink.
+pmos MTOPSRC TOP BIASP VIN VIN 1.25u 10u 1 "IBIAS/8"
+pmos MTOPSRCH TOP BIASPH VIN VIN 11.25u 10u 9 "high-range section"
+pmos MTOP VSS CASR TOP VIN 1u 0.5u 1 "half of M5 at half its current"
+
+# RANGE SWITCHES
+# The switch gates settle through RC, so the sections fade in and out over a
+# few microseconds along with the bias current.
+rhigh RSLOWHIB HIB SLOWHIB 0.5u 1400u "4.4 MOhm"
+cmim CSLOWHIB VIN SLOWHIB 36u 36u "2 pF to VIN, low range at power-up"
+rhigh RSLOWHI HI SLOWHI 0.5u 1400u "4.4 MOhm"
+cmim CSLOWHI SLOWHI VSS 36u 36u "2 pF to VSS, low range at power-up"
+pmos MSWP BIASPH SLOWHIB BIASP VIN 2u 0.13u 1 "joins the source sections"
+pmos MOFFP BIASPH SLOWHI VIN VIN 0.5u 0.13u 1 "source sections off"
+nmos MSWN SINKLH SLOWHI SINKL VSS 2u 0.13u 1 "joins the sink sections"
+nmos MOFFN SINKLH SLOWHIB VSS VSS 0.5u 0.13u 1 "sink sections off"
+nmos MSWC CASBASEH SLOWHI CASBASE VSS 2u 0.13u 1 "joins the bias sections"
+nmos MOFFC CASBASEH SLOWHIB VSS VSS 0.5u 0.13u 1 "bias sections off"
 
 # COMPENSATION
-cmim CB1 VSNS FOLDR 12.9u 12.9u "Cb 0.25 pF, VSNS to fold node"
+cmim CB1 VSNS FOLDR 13.6u 13.6u "Cb 0.28 pF, VSNS to fold node"
+
+# LOW-RANGE GATE CAPACITOR
+# At 300 uA in the low range the loop through Cb crosses near 10 MHz, where
+# the slow fold branches have no phase left. CGATE slows it in the low range
+# only. The switch sits on the VIN side, so it is fully on whatever the gate
+# voltage, and RGATE holds GATECAP at VIN while it is open.
+cmim CGATE GATE GATECAP 17u 17u "0.43 pF"
+pmos MGATESW GATECAP SLOWHI VIN VIN 4u 0.13u 1 "on in the low range"
+rhigh RGATE GATECAP VIN 0.5u 1400u "4.4 MOhm"

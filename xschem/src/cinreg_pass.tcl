@@ -1,4 +1,4 @@
-ports VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE
+ports VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP
 
 note "MPS carries light load; above the threshold the sensed excess drives MPL through a slow RC path"
 
@@ -36,3 +36,10 @@ nmos MBLEED VOUT BLEEDGATE VSS VSS 40u 2u 40 "40 x IPASS, 20 uA"
 pmos MLEAK LEAK VIN VIN VIN 10u 0.13u 1 "off replica, 1/50 of MPL"
 nmos MLEAKD LEAK LEAK VSS VSS 1u 1u 1 "replica diode"
 nmos MLEAKS VOUT LEAK VSS VSS 50u 1u 50 "50 x the replica into VOUT"
+
+# The MPS replica's gate sits on the amplifier's fold-node replica, some
+# 4 kT/q above the top of the saturated swing. The mirror makes up for that
+# with a gain of 30, so the sink takes about twice what MPS passes there.
+pmos MLEAKTOP LEAKTOP TOP VIN VIN 10u 0.13u 5 "quarter of MPS, 2 um fingers"
+nmos MLEAKTOPD LEAKTOP LEAKTOP VSS VSS 1u 1u 1 "replica diode"
+nmos MLEAKTOPS VOUT LEAKTOP VSS VSS 30u 1u 30 "30 x the replica into VOUT"

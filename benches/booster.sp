@@ -1,0 +1,121 @@
+* cinreg booster loop gain by Tian's probe between BOOST and CASR
+
+* CORE WITH THE BOOSTER LOOP OPEN
+* As spice/cinreg_core.spice and spice/cinreg.spice, with the amplifier's
+* BOOST and CASR brought out rather than joined.
+.subckt cinreg_open VIN VSS VOUT VSNS VREF EN RANGE BOOST CASR
+xbias VIN VSS EN RANGE HI HIB IAMP IPASS cinreg_bias
+xamp VIN VSS VREF FB VSNS GATE IAMP HI HIB BOOST CASR TOP cinreg_amp
+xpass VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP cinreg_pass
+xdivider VSNS FB VSS cinreg_divider
+xwire_gate GATE VSS cparasitic c=20f
+xwire_fb FB VSS cparasitic c=20f
+xwire_iamp IAMP VSS cparasitic c=20f
+xwire_ipass IPASS VSS cparasitic c=20f
+xwire_hi HI VSS cparasitic c=20f
+xwire_top TOP VSS cparasitic c=20f
+xwire_large LARGEGATE VSS cparasitic c=200f
+xwire_out VOUT VSS cparasitic c=200f
+xwire_sense VSNS VSS cparasitic c=20f
+xcout1 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout2 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout3 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout4 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout5 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout6 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout7 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout8 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout9 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout10 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout11 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout12 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout13 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout14 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout15 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout16 VOUT VSS cap_cmim w=45.6u l=45.6u
+.ends cinreg_open
+
+.param range=0 load=5u
+
+vin vin 0 {vdd}
+vref vref_src 0 0.6
+rref vref_src vref 50k
+ren en vin 10k
+vrange range_src 0 {range*vdd}
+rrange range_src range 10k
+iload out 0 {load}
+btemperature temperature 0 v = temper
+
+* PROBE
+* meas/tian.tcl reads the probe's nets as vout and vsns, so here vout is the
+* booster's output and vsns the cascode gate. The regulator output is out.
+xdut vin 0 out out vref en range vout vsns cinreg_open
+vtian vout vsns dc 0 ac 0
+itian 0 vout dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_vecnames
+
+* Each point: range, load and name. The bias and the range are checked as in
+* the stability bench, and the outer loop must regulate with the amplifier
+* off its rails, or the point gives no figure.
+compose ranges values 0 0 1 1
+compose loads values 5e-6 300e-6 5e-6 10e-3
+set names = ( booster_low_light booster_low_full booster_high_light booster_high_full )
+let index = 0
+foreach name $names
+  let r = ranges[index]
+  let l = loads[index]
+  alterparam range = $&r
+  alterparam load = $&l
+  reset
+  op
+  let bias = v(xdut.iamp)
+  let hi = v(xdut.hi)
+  let vo = v(out)
+  let gate = v(xdut.gate)
+  let foldr = v(xdut.xamp.foldr)
+  let ok = 1
+  if bias < 0.1
+    let ok = 0
+  end
+  if r > 0.5
+    if hi < 0.5 * v(vin)
+      let ok = 0
+    end
+  else
+    if hi > 0.5 * v(vin)
+      let ok = 0
+    end
+  end
+  if vo < 0.768
+    let ok = 0
+  end
+  if vo > 0.832
+    let ok = 0
+  end
+  let saturated = 4 * 8.617e-5 * (v(temperature) + 273.15)
+  if gate > foldr - saturated
+    let ok = 0
+  end
+  if ok = 1
+    alter vtian acmag=1
+    alter itian acmag=0
+    ac dec 50 1 10g
+    set tian_v = $curplot
+    alter vtian acmag=0
+    alter itian acmag=1
+    ac dec 50 1 10g
+    set tian_i = $curplot
+    wrdata tian_{$name}.txt {$tian_v}.v(vout) {$tian_v}.v(vsns) {$tian_v}.i(vtian) {$tian_i}.v(vout) {$tian_i}.v(vsns) {$tian_i}.i(vtian)
+    alter vtian acmag=0
+  else
+    echo "booster: $name has no valid operating point (iamp $&bias, hi $&hi, out $&vo, gate $&gate, foldr $&foldr)"
+    echo no operating point > tian_{$name}.txt
+  end
+  let index = index + 1
+end
+.endc
+
+.end
