@@ -58,8 +58,9 @@ set num_threads=1
 set wr_vecnames
 
 * Each point: range, load and name. The bias and the range are checked as in
-* the stability bench, and the outer loop must regulate with the amplifier
-* off its rails, or the point gives no figure.
+* the stability bench, the outer loop must regulate, and every device of the
+* amplifier's output branch must have 4 kT/q across it, or the point gives
+* no figure.
 compose ranges values 0 0 1 1
 compose loads values 5e-6 300e-6 5e-6 10e-3
 set names = ( booster_low_light booster_low_full booster_high_light booster_high_full )
@@ -95,8 +96,18 @@ foreach name $names
   if vo > 0.832
     let ok = 0
   end
+  let sinkr = v(xdut.xamp.sinkr)
   let saturated = 4 * 8.617e-5 * (v(temperature) + 273.15)
+  if v(vin) - foldr < saturated
+    let ok = 0
+  end
   if gate > foldr - saturated
+    let ok = 0
+  end
+  if gate < sinkr + saturated
+    let ok = 0
+  end
+  if sinkr < saturated
     let ok = 0
   end
   if ok = 1
@@ -111,7 +122,7 @@ foreach name $names
     wrdata tian_{$name}.txt {$tian_v}.v(vout) {$tian_v}.v(vsns) {$tian_v}.i(vtian) {$tian_i}.v(vout) {$tian_i}.v(vsns) {$tian_i}.i(vtian)
     alter vtian acmag=0
   else
-    echo "booster: $name has no valid operating point (iamp $&bias, hi $&hi, out $&vo, gate $&gate, foldr $&foldr)"
+    echo "booster: $name has no valid operating point (iamp $&bias, hi $&hi, out $&vo, foldr $&foldr, gate $&gate, sinkr $&sinkr)"
     echo no operating point > tian_{$name}.txt
   end
   let index = index + 1

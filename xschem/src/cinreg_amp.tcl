@@ -2,7 +2,7 @@ ports VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP
 
 note "NMOS-input folded cascode, current-buffer compensation through CB1 into the output-side fold node"
 note "M6 is a regulated cascode: MBOOST, gated from FOLDR through the MLEVEL diode, drives CASR (BOOST and CASR are joined outside)"
-note "The fold nodes sit about 5.5 kT/q below VIN, the log of the density ratio of MBOOST and MLEVEL"
+note "The fold nodes sit about 7 kT/q below VIN, set by the density ratio of MBOOST and MLEVEL"
 note "Sources and sinks have a high-range section of nine units that the range switches bring in, so the density is the same in both ranges"
 
 # INPUT PAIR
@@ -11,7 +11,7 @@ nmos M2 FOLDR VREF TAIL VSS 8u 2u 2 "matches M1"
 nmos MTAIL TAIL IBIAS VSS VSS 2u 4u 1 "IBIAS/2, sets fu with Cb"
 
 # FOLDED SOURCES
-pmos M3 FOLDL BIASP VIN VIN 12.5u 10u 1 "50 um2, pair half plus branch"
+pmos M3 FOLDL BIASP VIN VIN 12.5u 10u 1 "125 um2, pair half plus a branch of four times it"
 pmos M4 FOLDR BIASP VIN VIN 13.125u 10u 1 "M3 plus the level diode's IBIAS/16"
 pmos M3H FOLDL BIASPH VIN VIN 112.5u 10u 9 "high-range section, same density"
 pmos M4H FOLDR BIASPH VIN VIN 118.125u 10u 9 "high-range section of M4"
@@ -19,26 +19,27 @@ pmos M4H FOLDR BIASPH VIN VIN 118.125u 10u 9 "high-range section of M4"
 # CASCODES
 # M5 shares the booster's output, so FOLDL follows FOLDR.
 pmos M5 SINKL CASR FOLDL VIN 8u 0.5u 2 "weak inversion in both ranges"
-pmos M6 GATE CASR FOLDR VIN 8u 0.5u 2 "matches M5, small gate for a fast booster"
+pmos M6 GATE CASR FOLDR VIN 8u 0.5u 2 "matches M5"
 
 # BOOSTER
 pmos MLEVEL LEVEL LEVEL FOLDR VIN 32u 0.25u 8 "low density, shifts FOLDR down to the booster gate"
 nmos MLEVELSINK LEVEL IBIAS VSS VSS 0.25u 4u 1 "IBIAS/16, same length as MBN"
-pmos MBOOST BOOST LEVEL VIN VIN 3u 0.25u 1 "density 400 times MLEVEL, about 6 kT/q"
+pmos MBOOST BOOST LEVEL VIN VIN 3u 0.25u 1 "density 430 times MLEVEL"
 nmos MBOOSTLOAD BOOST IBIAS VSS VSS 10u 4u 1 "2.5 x IBIAS, same length as MBN"
 
 # BOOSTER COMPENSATION
-# Above the zero of RZERO and CZERO the booster's gain falls to about 6, and
-# FOLDR's pole closes its loop. The high range switches in a tenth of RZERO.
-rhigh RZERO BOOST ZERO 0.5u 40u "110 kOhm, booster gain near 2 above the zero"
-rhigh RZEROH BOOST ZEROH 0.5u 34u "92 kOhm, a tenth in the high range"
+# Above the zero of RZERO and CZERO the booster's gain falls to about 2, so
+# its loop crosses before the loop through Cb does. A higher gain there made
+# the two ring together at 300 uA in the low range.
+rhigh RZERO BOOST ZERO 0.5u 40u "110 kOhm"
+rhigh RZEROH BOOST ZEROH 0.5u 34u "92 kOhm, beside RZERO in the high range"
 pmos MZEROSW ZEROH SLOWHIB ZERO VIN 4u 0.13u 1 "low resistance beside RZEROH"
-cmim CZERO VIN ZERO 38u 38u "2.2 pF, zero a third of FOLDR's pole"
+cmim CZERO VIN ZERO 38u 38u "2.2 pF, zero well below FOLDR's pole"
 cmim CLEVEL FOLDR LEVEL 8u 8u "0.1 pF, carries FOLDR to the booster gate above the diode's pole"
 
 # SINK MIRROR
 nmos M8 GATE VCASN SINKR VSS 16u 1u 4 "cascode, weak inversion in both ranges"
-nmos M9 SINKL SINKL VSS VSS 4u 20u 1 "Vgs above vdss at ff 85 C"
+nmos M9 SINKL SINKL VSS VSS 4u 20u 1 "80 um2, Vgs above vdss at ff 85 C"
 nmos M10 SINKR SINKL VSS VSS 4u 20u 1 "matches M9"
 nmos M9H SINKL SINKLH VSS VSS 36u 20u 9 "high-range section"
 nmos M10H SINKR SINKLH VSS VSS 36u 20u 9 "matches M9H"
@@ -55,14 +56,14 @@ nmos MCASBASEH CASBASE CASBASEH VSS VSS 9u 20u 9 "high-range section"
 # SOURCE BIAS
 nmos MBN IBIAS IBIAS VSS VSS 4u 4u 1 "IBIAS diode"
 nmos MBN2 BIASP IBIAS VSS VSS 1u 4u 1 "IBIAS/4 into MBP"
-pmos MBP BIASP BIASP VIN VIN 2.5u 10u 1 "M3 and M4 at twice its current"
+pmos MBP BIASP BIASP VIN VIN 2.5u 10u 1 "M3 at five times its current"
 pmos MBPH BIASP BIASPH VIN VIN 22.5u 10u 9 "high-range section"
 
 # TOP OF THE SWING
 # TOP is a replica of the fold nodes for the leakage-tracking sink.
 pmos MTOPSRC TOP BIASP VIN VIN 1.25u 10u 1 "IBIAS/8"
 pmos MTOPSRCH TOP BIASPH VIN VIN 11.25u 10u 9 "high-range section"
-pmos MTOP VSS CASR TOP VIN 1u 0.5u 1 "half of M5 at half its current"
+pmos MTOP VSS CASR TOP VIN 1u 0.5u 1 "an eighth of M5 at an eighth of its current"
 
 # RANGE SWITCHES
 # The switch gates settle through RC, so the sections fade in and out over a

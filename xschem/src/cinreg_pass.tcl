@@ -38,8 +38,9 @@ nmos MLEAKD LEAK LEAK VSS VSS 1u 1u 1 "replica diode"
 nmos MLEAKS VOUT LEAK VSS VSS 50u 1u 50 "50 x the replica into VOUT"
 
 # The MPS replica's gate sits on the amplifier's fold-node replica, some
-# 4 kT/q above the top of the saturated swing. The mirror makes up for that
-# with a gain of 30, so the sink takes about twice what MPS passes there.
+# 4 kT/q above the top of the saturated swing. The mirror's gain of 30 makes
+# up for that, so at ff 85 C the sink takes about what MPS passes with its
+# gate 25 mV below the top. It draws about 0.7 uA at typical.
 pmos MLEAKTOP LEAKTOP TOP VIN VIN 10u 0.13u 5 "quarter of MPS, 2 um fingers"
 nmos MLEAKTOPD LEAKTOP LEAKTOP VSS VSS 1u 1u 1 "replica diode"
 nmos MLEAKTOPS VOUT LEAKTOP VSS VSS 30u 1u 30 "30 x the replica into VOUT"
