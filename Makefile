@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/cinreg_core.toml
 CORNER := tt_27c_1v20
 MAIN_BENCHES := regulate accuracy loadstep stability iq
 
-.PHONY: all schematics netlists sim tcltest signoff pending test crossings clean
+.PHONY: all schematics netlists layout sim tcltest signoff pending test crossings clean
 
 all: netlists
 
@@ -32,6 +32,21 @@ build/%.spice: xschem/%.sch
 # The drawn core is compared with the leaf cells and the hand-written level above them.
 build/cinreg_core.spice: $(NETLISTS) spice/cinreg_core.spice
 	cat $(NETLISTS) spice/cinreg_core.spice > $@
+
+# LAYOUT
+# Magic writes one GDS per block and the core in build/gds, and the core again as
+# build/cinreg_core.gds. Magic leaves two rhigh layers out, which the KLayout step adds.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/cinreg_core.gds
+
+build/cinreg_core.gds: layout/cinreg_core.tcl layout/rhigh_marks.py
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cinreg_core.tcl > build/gds/magic.log 2>&1 \
+	    || { tail -n 20 build/gds/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_marks.py build/gds/*.gds
+	cp build/gds/cinreg_core.gds $@
 
 # MAIN BENCHES AT TYPICAL
 sim: netlists
