@@ -7,12 +7,21 @@ snap internal
 
 # Every pin of a placed generator cell, in the coordinates of the cell being drawn.
 proc place {name device x y args} {
-    global pins
-    set parent [cellname list self]
+    global pins made current
     box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$device $name {*}$args
+    set key [list $device {*}$args]
+    if {[info exists made($key)]} {
+        # A second generator call with the same values would draw into the same cell again.
+        getcell $made($key)
+        identify $name
+    } else {
+        magic::gencell sg13g2::$device $name {*}$args
+        set made($key) [instance list celldef $name]
+    }
     select cell $name
-    lassign [select bbox] px py
+    set box [select bbox]
+    set pins($name.bbox) $box
+    lassign $box px py
     load [instance list celldef $name]
     select top cell
     lassign [select bbox] cx cy
@@ -20,15 +29,24 @@ proc place {name device x y args} {
         set port [port $index name]
         findlabel $port
         lassign [box values] lx ly
-        set pins($name.$port) [list [expr {$lx + $px - $cx}] [expr {$ly + $py - $cy}]]
+        set pins($name.$port) [list [snap [expr {$lx + $px - $cx}]] [snap [expr {$ly + $py - $cy}]]]
     }
-    load $parent
+    load $current
     select clear
+}
+
+proc snap {value} {
+    return [expr {round($value * 200) / 200.0}]
 }
 
 proc pin {name port} {
     global pins
     return $pins($name.$port)
+}
+
+proc bbox {name} {
+    global pins
+    return $pins($name.bbox)
 }
 
 proc x {name port} { lindex [pin $name $port] 0 }
@@ -77,9 +95,318 @@ proc port_label {name layer x y {size 0.6}} {
     select clear
 }
 
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# ROWS AND TRACKS
+# Devices stand in one row. Drains, sources, plates and resistor ends drop on
+# Metal3 to a Metal4 track of their net below the row, and gates rise to a
+# track above it. A net with tracks on both sides is joined past the row's end.
+
+proc row_start {} {
+    global row
+    array unset row
+    set row(x) 0.0
+    set row(top) 0.0
+    set row(bottom) 0.0
+    set row(lower) {}
+    set row(upper) {}
+    set row(extent) {0 0 0 0}
+}
+
+proc grow_extent {left bottom right top} {
+    global row
+    lassign $row(extent) x1 y1 x2 y2
+    set row(extent) [list [expr {min($x1, $left)}] [expr {min($y1, $bottom)}] \
+        [expr {max($x2, $right)}] [expr {max($y2, $top)}]]
+}
+
+proc advance {name {gap 1.0} {tall 0}} {
+    global row
+    lassign [bbox $name] left bottom right top
+    set row(x) [expr {$right + $gap}]
+    if {!$tall} {
+        set row(top) [expr {max($row(top), $top)}]
+    }
+    set row(bottom) [expr {min($row(bottom), $bottom)}]
+    grow_extent $left $bottom $right $top
+}
+
+proc drop {net x y} {
+    global row
+    lappend row(lower) [list $net $x $y]
+}
+
+proc rise {net x y} {
+    global row
+    lappend row(upper) [list $net $x $y]
+}
+
+# Drain, gate, source; the bulk is the row's tie strip. Drain and source leave
+# their strips sideways on Metal1 and Metal2, which gives the short-channel
+# devices room for two Metal3 drops and the narrow strips their Metal1 area.
+proc mos {name type drain gate source w l {nf 1}} {
+    global row pins
+    # On a narrow long gate the generator's poly contact comes within 0.12 um of the
+    # strips' Metal1 (M1.b), so such a gate gets its own contact on a poly neck.
+    set neck [expr {$w < 0.3 && $l > 2}]
+    set contacts [expr {$neck ? 0 : 1}]
+    place $name sg13_lv_$type $row(x) 0 w $w l $l nf $nf conn_gates 1 viagate 0 botc 0 topc $contacts
+    lassign [bbox $name] left bottom right top
+    set middle [expr {($left + $right) / 2.0}]
+    if {$neck} {
+        set centre [y $name D]
+        set contact [expr {$centre + $w / 2.0 + 0.55}]
+        rect poly [expr {$middle - 0.15}] [expr {$centre + $w / 2.0 + 0.05}] [expr {$middle + 0.15}] [expr {$contact + 0.15}]
+        pad pc $middle $contact 0.3 0.3
+        set pins($name.G) [list $middle $contact]
+        set top [expr {max($top, $contact + 0.15)}]
+    }
+    foreach key [array names pins $name.*] {
+        set port [lindex [split $key .] end]
+        lassign $pins($key) x y
+        switch -glob $port {
+            D* - S* {
+                set net [expr {[string index $port 0] eq "D" ? $drain : $source}]
+                set side [expr {$x < $middle ? -1 : 1}]
+                set out [expr {$x + $side * 0.45}]
+                rect metal1 $x [expr {$y - 0.105}] [expr {$out + $side * 0.15}] [expr {$y + 0.105}]
+                rect metal2 $x [expr {$y - 0.15}] [expr {$out + $side * 0.15}] [expr {$y + 0.15}]
+                via $out $y 2 3 0.3
+                drop $net $out $y
+            }
+            G - G0 {
+                set stub [expr {$top + 0.6}]
+                rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $stub
+                via $x $stub 1 3 0.3
+                pad metal2 $x $stub 0.3 0.5
+                rise $gate $x $stub
+            }
+        }
+    }
+    advance $name 2.0
+}
+
+# Single-finger units of several transistors, spread evenly or in the order
+# given, a dummy at each end. Each member is {name drain gate source fingers}.
+proc mirror {type w l members {order {}}} {
+    set rail [expr {$type eq "nmos" ? "VSS" : "VIN"}]
+    set total 0
+    foreach member $members {
+        set placed([lindex $member 0]) 0
+        incr total [lindex $member 4]
+    }
+    set first [lindex $members 0 0]
+    mos ${first}_DUMMYL $type $rail $rail $rail $w $l
+    # an order given by name (common centroid) takes the place of the even spread
+    if {[llength $order]} {
+        foreach name $order {
+            set member [lsearch -inline -index 0 $members $name]
+            lassign $member name drain gate source
+            mos ${name}_$placed($name) $type $drain $gate $source $w $l
+            incr placed($name)
+        }
+        set total 0
+    }
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best ""
+        set lag -1e9
+        foreach member $members {
+            lassign $member name drain gate source fingers
+            set behind [expr {double($fingers) * ($slot + 1) / $total - $placed($name)}]
+            if {$placed($name) < $fingers && $behind > $lag} {
+                set lag $behind
+                set best $member
+            }
+        }
+        lassign $best name drain gate source
+        mos ${name}_$placed($name) $type $drain $gate $source $w $l
+        incr placed($name)
+    }
+    mos ${first}_DUMMYR $type $rail $rail $rail $w $l
+}
+
+# Tie strip under the transistors placed since the group began.
+proc group_start {} {
+    global row
+    set row(x) [expr {$row(x) + 3.0}]
+    set row(group) $row(x)
+    set row(group_bottom) $row(bottom)
+}
+
+proc group_end {type} {
+    global row
+    set left [expr {$row(group) - 1.5}]
+    set right [expr {$row(x) - 1.0}]
+    set strip [expr {$row(bottom) - 1.0}]
+    if {$type eq "nmos"} {
+        set diffusion psd
+        set contact psc
+        set net VSS
+    } else {
+        set diffusion nsd
+        set contact nsc
+        set net VIN
+        rect nwell [expr {$left - 0.6}] [expr {$strip - 0.6}] [expr {$right + 0.6}] [expr {$row(top) + 0.3}]
+    }
+    rect $diffusion [expr {$left - 0.2}] [expr {$strip - 0.3}] [expr {$right + 0.2}] [expr {$strip + 0.3}]
+    rect $contact $left [expr {$strip - 0.15}] $right [expr {$strip + 0.15}]
+    via $left $strip 1 3 0.3
+    pad metal2 $left $strip 0.3 0.5
+    drop $net $left $strip
+    set row(x) [expr {$row(x) + 3.0}]
+    grow_extent [expr {$left - 0.6}] [expr {$strip - 0.6}] $right $row(top)
+}
+
+# Resistor array with a dummy unit at each end, tied to the array's own ring.
+proc resistors {name l columns} {
+    global row
+    place $name rhigh $row(x) 0 w 0.5 l $l nx $columns guard 1 bar 0
+    set top [y $name R1_0]
+    set bottom [y $name R2_0]
+    for {set column 0} {$column < $columns} {incr column} {
+        foreach end [list $top $bottom] {
+            pad metal2 [x $name R1_$column] $end 0.4 0.5
+        }
+    }
+    foreach column [list 0 [expr {$columns - 1}]] side {-1 1} {
+        set x [x $name R1_$column]
+        set edge [expr {$x + $side * 1.0}]
+        wire metal1 0.3 $x $top $edge $top
+        wire metal1 0.3 $x $bottom $edge $bottom
+    }
+    advance $name 2.0 1
+}
+
+# Metal2 link between two columns at one end ("R1" top, "R2" bottom).
+proc strap {name end from to} {
+    wire metal2 0.4 [x $name ${end}_$from] [y $name ${end}_$from] [x $name ${end}_$to] [y $name ${end}_$to]
+}
+
+proc tap {name column net} {
+    lassign [pin $name R2_$column] x y
+    via $x $y 2 3 0.3
+    drop $net $x $y
+}
+
+# MIM capacitor, top plate out to the left on TopMetal1, bottom plate to the right on Metal5.
+proc mim {name top bottom w l} {
+    global row
+    set x [expr {$row(x) + 3.0}]
+    place $name cap_cmim $x 0 w $w l $l
+    lassign [bbox $name] left lower right upper
+    set level [expr {$lower + 2.5}]
+    set plate_left [expr {$left - 2.5}]
+    via $plate_left $level 3 6
+    wire metal6 2.0 $plate_left $level [expr {$left + 3.0}] $level
+    drop $top $plate_left $level
+    lassign [pin $name C2] edge
+    set plate_right [expr {$right + 1.5}]
+    via $plate_right $level 3 5
+    wire metal5 0.8 [expr {$edge - 0.5}] $level $plate_right $level
+    drop $bottom $plate_right $level
+    advance $name 3.0
+}
+
+# Tracks, the links between them, the block's ring and its port labels.
+proc tracks {ports} {
+    global row
+    lassign $row(extent) left bottom right top
+    set lower_top [expr {$row(bottom) - 3.0}]
+    set upper_bottom [expr {$row(top) + 3.0}]
+    set edge [expr {$left - 2.0}]
+    foreach band {lower upper} {
+        set nets($band) {}
+        foreach entry $row($band) {
+            set net [lindex $entry 0]
+            if {$net ni $nets($band)} {
+                lappend nets($band) $net
+            }
+        }
+    }
+    set index 0
+    foreach net $nets(lower) {
+        set track(lower,$net) [expr {$lower_top - $index}]
+        incr index
+    }
+    set lowest [expr {$lower_top - $index}]
+    set index 0
+    foreach net $nets(upper) {
+        set track(upper,$net) [expr {$upper_bottom + $index}]
+        incr index
+    }
+    set highest [expr {$upper_bottom + $index}]
+
+    # drops and rises
+    foreach band {lower upper} {
+        foreach entry $row($band) {
+            lassign $entry net x y
+            set level $track($band,$net)
+            wire metal3 0.3 $x $y $x $level
+            via $x $level 3 4 0.3
+            lappend span($band,$net) $x
+        }
+    }
+
+    # links past the row's end
+    set link [expr {$row(x) + 1.0}]
+    foreach net $nets(lower) {
+        if {$net in $nets(upper)} {
+            wire metal3 0.3 $link $track(lower,$net) $link $track(upper,$net)
+            via $link $track(lower,$net) 3 4 0.4
+            via $link $track(upper,$net) 3 4 0.4
+            lappend span(lower,$net) $link
+            lappend span(upper,$net) $link
+            set link [expr {$link + 1.0}]
+        }
+    }
+
+    # tracks, each port's out to the left edge
+    foreach band {lower upper} {
+        foreach net $nets($band) {
+            set xs $span($band,$net)
+            if {$net in $ports} {
+                lappend xs $edge
+            }
+            wire metal4 0.5 [tcl::mathfunc::min {*}$xs] $track($band,$net) \
+                [tcl::mathfunc::max {*}$xs] $track($band,$net)
+        }
+    }
+
+    # ring around the block, tied to VSS at the left end of its track
+    set ring_left [expr {$edge - 2.0}]
+    set ring_bottom [expr {$lowest - 2.0}]
+    set ring_right [expr {max($link, $right) + 2.0}]
+    set ring_top [expr {max($highest, $top) + 2.0}]
+    foreach {x1 y1 x2 y2} [list \
+            $ring_left $ring_bottom $ring_right $ring_bottom \
+            $ring_left $ring_top $ring_right $ring_top \
+            $ring_left $ring_bottom $ring_left $ring_top \
+            $ring_right $ring_bottom $ring_right $ring_top] {
+        wire psd 0.6 $x1 $y1 $x2 $y2
+        wire psc 0.3 $x1 $y1 $x2 $y2
+    }
+    set vss $track(lower,VSS)
+    wire metal4 0.5 $ring_left $vss $edge $vss
+    via $ring_left $vss 1 4 0.45
+
+    # port labels
+    foreach net $ports {
+        if {[info exists track(lower,$net)]} {
+            port_label $net metal4 $edge $track(lower,$net) 0.5
+        } else {
+            port_label $net metal4 $edge $track(upper,$net) 0.5
+        }
+    }
+}
+
 proc block {name body} {
-    global out pins
+    global out pins current
     array unset pins
+    row_start
+    set current $name
     load $name
     uplevel #0 $body
     select top cell
@@ -142,5 +469,124 @@ block cinreg_divider {
     port_label FB metal2 $column_x(1) [expr {$bottom - 1.5}] 0.4
     port_label VSS metal1 [x RDIV B] [y RDIV B] 0.3
 }
+
+# BIAS
+block cinreg_bias {
+    group_start
+    mos MENINVN nmos enb EN VSS 0.15 0.13
+    mos MENBUFN nmos enable enb VSS 0.15 0.13
+    mos MCOREON nmos pbias enable coredrain 0.3 0.13
+    mos MCOREOFFN nmos nbias enb VSS 0.3 0.13
+    mos MKICKRESET nmos kick enb VSS 0.15 0.13
+    mos MREPON nmos phigh high repdrain 0.6 0.13
+    mos MREQRANGEN nmos requestb RANGE requeststack 0.3 0.5
+    mos MREQENN nmos requeststack enable VSS 0.3 0.5
+    mos MLOWIN nmos low ramp VSS 1 0.13
+    mos MHIGHOFF nmos high ramp highfeed 0.15 0.13
+    mos MHIGHCLEAR nmos high enb VSS 0.15 0.13
+    mos MCDOWN1 nmos delayedb low cellbottom 0.3 0.13
+    mos MCDOWN2 nmos cellbottom high VSS 0.3 0.13
+    mos MCINVN nmos delayed delayedb VSS 0.15 0.13
+    mos MCKEEPN nmos delayedb delayed VSS 0.15 6
+    mos MHIBDELAYN nmos HIB delayed hibstack1 0.6 0.13
+    mos MHIBHIGHN nmos hibstack1 high hibstack2 0.6 0.13
+    mos MHIBKICKN nmos hibstack2 kick hibstack3 0.6 0.13
+    mos MHIBENN nmos hibstack3 enable VSS 0.6 0.13
+    mos MHIN nmos HI HIB VSS 0.3 0.13
+
+    # nbias mirror
+    mirror nmos 1 2 {
+        {MDIODE nbias nbias VSS 3}
+        {MGM coredrain nbias rtop 24}
+        {MREPGM repdrain nbias reptop 48}
+        {MHIGHLOAD highfeed nbias VSS 1}
+    }
+    group_end nmos
+
+    group_start
+    mos MENINV pmos enb EN VIN 0.3 0.5
+    mos MENBUF pmos enable enb VIN 0.3 0.5
+    mos MCOREOFFP pmos pbias enable VIN 0.3 0.5
+    mos MKICKON pmos kickfeed enb VIN 0.3 0.5
+    mos MKICK pmos nbias kick kickfeed 0.15 4
+    mos MRELEASEON pmos phigh high releasefeed 0.3 0.13
+    mos MGATEOFF pmos phigh enable VIN 0.3 0.13
+    mos MREQRANGE pmos requestb RANGE VIN 0.3 0.5
+    mos MREQEN pmos requestb enable VIN 0.3 0.5
+    mos MRAMPOFF pmos ramp enable VIN 0.3 0.5
+    mos MRAMPHOLD pmos ramp kick VIN 0.3 0.5
+    mos MLOWOFF pmos low ramp lowfeed 0.3 0.5
+    mos MHIGHIN pmos high ramp VIN 1 0.5
+    mos MCUP1 pmos celltop low VIN 0.6 0.13
+    mos MCUP2 pmos delayedb high celltop 0.6 0.13
+    mos MCINV pmos delayed delayedb VIN 0.3 0.13
+    mos MCKEEP pmos delayedb delayed VIN 0.15 6
+    mos MHIBDELAY pmos HIB delayed VIN 0.3 0.13
+    mos MHIBHIGH pmos HIB high VIN 0.3 0.13
+    mos MHIBKICK pmos HIB kick VIN 0.3 0.13
+    mos MHIBEN pmos HIB enable VIN 0.3 0.13
+    mos MHI pmos HI HIB VIN 0.6 0.13
+
+    # pbias mirror
+    mirror pmos 0.5 2 {
+        {MPDIODE pbias pbias VIN 3}
+        {MMIRROR nbias pbias VIN 3}
+        {MKICKSENSE kick pbias VIN 2}
+        {MAMP IAMP pbias VIN 5}
+        {MRELEASE releasefeed pbias VIN 1}
+        {MLOWLOAD lowfeed pbias VIN 1}
+    }
+
+    # high-range mirror
+    mirror pmos 0.5 2 {
+        {MREPLICA phigh phigh VIN 6}
+        {MAMPHIGH IAMP phighslow VIN 45}
+        {MPASS IPASS phighslow VIN 25}
+    }
+    group_end pmos
+
+    # R1 in two units about R3 (half of R1), dummies at the ends
+    resistors RCORE 182.5 5
+    strap RCORE R1 0 1
+    strap RCORE R1 2 3
+    strap RCORE R2 3 4
+    tap RCORE 0 VSS
+    tap RCORE 1 reptop
+    tap RCORE 2 rtop
+
+    # R2 and RHIGHGATE in four units each
+    resistors RSLOW 180 10
+    foreach {from to} {1 2 3 4 5 6 7 8} {
+        strap RSLOW R1 $from $to
+    }
+    strap RSLOW R2 2 3
+    strap RSLOW R2 6 7
+    tap RSLOW 0 VSS
+    tap RSLOW 1 requestb
+    tap RSLOW 4 ramp
+    tap RSLOW 5 phigh
+    tap RSLOW 8 phighslow
+
+    mim C1 kick VSS 4 4
+    mim CHIGHGATE VIN phighslow 18 18
+    mim C2A VIN ramp 22.35 22.35
+    mim C2B VIN ramp 22.35 22.35
+
+    tracks {VIN VSS EN RANGE HI HIB IAMP IPASS}
+}
+
+# CORE
+# Blocks side by side for now. The amplifier and the pass stage join as blocks of
+# their own above, and the core's wiring and port labels come with them.
+load cinreg_core
+set x 0.0
+foreach cell {cinreg_bias cinreg_divider} {
+    box values ${x}um 0um ${x}um 0um
+    getcell $cell
+    set x [expr {[lindex [select bbox] 2] + 20.0}]
+    select clear
+}
+select top cell
+gds write $out/cinreg_core.gds
 
 quit -noprompt

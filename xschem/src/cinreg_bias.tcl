@@ -1,7 +1,7 @@
 ports VIN VSS EN RANGE HI HIB IAMP IPASS
 
 note "Constant-gm core, about 60 nA per branch at tt 27 C, set by VT ln8 across R1"
-note "HI follows RANGE and EN through the R2 C2 delay and falls at once with EN"
+note "HI follows RANGE and EN through the delay of R2 into C2A and C2B and falls at once with EN"
 note "High-range currents rise when ramp passes VIN less VTP, ahead of HI, and fade within about 1 us after HI falls"
 
 # ENABLE BUFFER
@@ -51,7 +51,8 @@ nmos MREQENN requeststack enable VSS VSS 0.3u 0.5u 1 "drives only R2"
 
 # DELAY
 rhigh R2 requestb ramp 0.5u 720u "2.2 MOhm, RC 3.3 us, 5.5 us delay at tt"
-cmim C2 VIN ramp 31.6u 31.6u "1.5 pF, to VIN so ramp powers up high"
+cmim C2A VIN ramp 22.35u 22.35u "half of 1.5 pF to VIN, in two as the generator stops at 30 um"
+cmim C2B VIN ramp 22.35u 22.35u "other half, so ramp powers up high"
 pmos MRAMPOFF ramp enable VIN VIN 0.3u 0.5u 1 "ramp to VIN at once when EN falls"
 pmos MRAMPHOLD ramp kick VIN VIN 0.3u 0.5u 1 "ramp held high while the core starts"
 
