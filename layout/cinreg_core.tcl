@@ -114,6 +114,7 @@ proc row_start {} {
     set row(lower) {}
     set row(upper) {}
     set row(extent) {0 0 0 0}
+    set row(junctions) {}
 }
 
 proc grow_extent {left bottom right top} {
@@ -147,7 +148,7 @@ proc rise {net x y} {
 # Drain, gate, source; the bulk is the row's tie strip. Drain and source leave
 # their strips sideways on Metal1 and Metal2, which gives the short-channel
 # devices room for two Metal3 drops and the narrow strips their Metal1 area.
-proc mos {name type drain gate source w l {nf 1}} {
+proc mos {name type drain gate source w l {nf 1} {bus ""}} {
     global row pins
     # On a narrow long gate the generator's poly contact comes within 0.12 um of the
     # strips' Metal1 (M1.b), so such a gate gets its own contact on a poly neck.
@@ -178,6 +179,14 @@ proc mos {name type drain gate source w l {nf 1}} {
                 drop $net $out $y
             }
             G - G0 {
+                if {$bus ne ""} {
+                    # onto the mirror's own Metal2 gate line number $bus
+                    set stub [expr {$top + 0.6 * ($bus + 1)}]
+                    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $stub
+                    via $x $stub 1 2 0.3
+                    lappend row(bus,$gate) $x $stub
+                    continue
+                }
                 set stub [expr {$top + 0.6}]
                 rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $stub
                 via $x $stub 1 3 0.3
@@ -192,40 +201,64 @@ proc mos {name type drain gate source w l {nf 1}} {
 # Single-finger units of several transistors, spread evenly or in the order
 # given, a dummy at each end. Each member is {name drain gate source fingers}.
 proc mirror {type w l members {order {}}} {
+    global row
     set rail [expr {$type eq "nmos" ? "VSS" : "VIN"}]
     set total 0
     foreach member $members {
         set placed([lindex $member 0]) 0
+        set count([lindex $member 0]) 0
         incr total [lindex $member 4]
+    }
+    if {![llength $order]} {
+        for {set slot 0} {$slot < $total} {incr slot} {
+            set lag -1e9
+            foreach member $members {
+                lassign $member name drain gate source fingers
+                set behind [expr {double($fingers) * ($slot + 1) / $total - $count($name)}]
+                if {$count($name) < $fingers && $behind > $lag} {
+                    set lag $behind
+                    set best $name
+                }
+            }
+            lappend order $best
+            incr count($best)
+        }
+    }
+    # the units of one gate net share a Metal2 line above the row and rise once
+    set gates {}
+    foreach member $members {
+        if {[lindex $member 2] ni $gates} {
+            lappend gates [lindex $member 2]
+        }
+    }
+    foreach net $gates {
+        set row(bus,$net) {}
     }
     set first [lindex $members 0 0]
     mos ${first}_DUMMYL $type $rail $rail $rail $w $l
-    # an order given by name (common centroid) takes the place of the even spread
-    if {[llength $order]} {
-        foreach name $order {
-            set member [lsearch -inline -index 0 $members $name]
-            lassign $member name drain gate source
-            mos ${name}_$placed($name) $type $drain $gate $source $w $l
-            incr placed($name)
-        }
-        set total 0
-    }
-    for {set slot 0} {$slot < $total} {incr slot} {
-        set best ""
-        set lag -1e9
-        foreach member $members {
-            lassign $member name drain gate source fingers
-            set behind [expr {double($fingers) * ($slot + 1) / $total - $placed($name)}]
-            if {$placed($name) < $fingers && $behind > $lag} {
-                set lag $behind
-                set best $member
-            }
-        }
-        lassign $best name drain gate source
-        mos ${name}_$placed($name) $type $drain $gate $source $w $l
+    foreach name $order {
+        lassign [lsearch -inline -index 0 $members $name] name drain gate source
+        mos ${name}_$placed($name) $type $drain $gate $source $w $l 1 [lsearch $gates $gate]
         incr placed($name)
     }
     mos ${first}_DUMMYR $type $rail $rail $rail $w $l
+    foreach net $gates {
+        set xs {}
+        foreach {x y} $row(bus,$net) {
+            lappend xs $x
+        }
+        set start [tcl::mathfunc::min {*}$xs]
+        wire metal2 0.3 $start $y [tcl::mathfunc::max {*}$xs] $y
+        via $start $y 2 3 0.3
+        rise $net $start $y
+    }
+}
+
+# Room in the row where a net's track below meets its track above, one slot a net.
+proc junction {{slots 16}} {
+    global row
+    lappend row(junctions) [list [expr {$row(x) + 0.5}] $slots]
+    set row(x) [expr {$row(x) + $slots + 1.0}]
 }
 
 # Tie strip under the transistors placed since the group began.
@@ -233,7 +266,6 @@ proc group_start {} {
     global row
     set row(x) [expr {$row(x) + 3.0}]
     set row(group) $row(x)
-    set row(group_bottom) $row(bottom)
 }
 
 proc group_end {type} {
@@ -317,14 +349,13 @@ proc tracks {ports} {
     set lower_top [expr {$row(bottom) - 3.0}]
     set upper_bottom [expr {$row(top) + 3.0}]
     set edge [expr {$left - 2.0}]
+    # the nets with the most pins take the tracks nearest the row
     foreach band {lower upper} {
-        set nets($band) {}
+        set counts {}
         foreach entry $row($band) {
-            set net [lindex $entry 0]
-            if {$net ni $nets($band)} {
-                lappend nets($band) $net
-            }
+            dict incr counts [lindex $entry 0]
         }
+        set nets($band) [dict keys [lsort -stride 2 -index 1 -integer -decreasing $counts]]
     }
     set index 0
     foreach net $nets(lower) {
@@ -350,17 +381,34 @@ proc tracks {ports} {
         }
     }
 
-    # links past the row's end
-    set link [expr {$row(x) + 1.0}]
+    # links at the junction nearest each net's pins
     foreach net $nets(lower) {
-        if {$net in $nets(upper)} {
-            wire metal3 0.3 $link $track(lower,$net) $link $track(upper,$net)
-            via $link $track(lower,$net) 3 4 0.4
-            via $link $track(upper,$net) 3 4 0.4
-            lappend span(lower,$net) $link
-            lappend span(upper,$net) $link
-            set link [expr {$link + 1.0}]
+        if {$net ni $nets(upper)} {
+            continue
         }
+        set xs [concat $span(lower,$net) $span(upper,$net)]
+        set centre [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        set best -1
+        for {set index 0} {$index < [llength $row(junctions)]} {incr index} {
+            lassign [lindex $row(junctions) $index] start slots
+            if {![info exists used($index)]} {
+                set used($index) 0
+            }
+            if {$used($index) < $slots && ($best < 0 || abs($start - $centre) < abs($distance))} {
+                set best $index
+                set distance [expr {$start - $centre}]
+            }
+        }
+        if {$best < 0} {
+            error "no junction slot left for $net"
+        }
+        set link [expr {[lindex $row(junctions) $best 0] + $used($best)}]
+        incr used($best)
+        wire metal3 0.3 $link $track(lower,$net) $link $track(upper,$net)
+        via $link $track(lower,$net) 3 4 0.4
+        via $link $track(upper,$net) 3 4 0.4
+        lappend span(lower,$net) $link
+        lappend span(upper,$net) $link
     }
 
     # tracks, each port's out to the left edge
@@ -370,7 +418,7 @@ proc tracks {ports} {
             if {$net in $ports} {
                 lappend xs $edge
             }
-            wire metal4 0.5 [tcl::mathfunc::min {*}$xs] $track($band,$net) \
+            wire metal4 0.3 [tcl::mathfunc::min {*}$xs] $track($band,$net) \
                 [tcl::mathfunc::max {*}$xs] $track($band,$net)
         }
     }
@@ -378,7 +426,7 @@ proc tracks {ports} {
     # ring around the block, tied to VSS at the left end of its track
     set ring_left [expr {$edge - 2.0}]
     set ring_bottom [expr {$lowest - 2.0}]
-    set ring_right [expr {max($link, $right) + 2.0}]
+    set ring_right [expr {max($row(x), $right) + 2.0}]
     set ring_top [expr {max($highest, $top) + 2.0}]
     foreach {x1 y1 x2 y2} [list \
             $ring_left $ring_bottom $ring_right $ring_bottom \
@@ -471,19 +519,20 @@ block cinreg_divider {
 }
 
 # BIAS
+# Logic and the weak detector nodes sit together in the middle, between the NMOS
+# mirror on the left and the resistors, C2 and the PMOS mirrors on the right,
+# to keep the wiring on the 20 nA nodes short.
 block cinreg_bias {
     group_start
-    mos MENINVN nmos enb EN VSS 0.15 0.13
-    mos MENBUFN nmos enable enb VSS 0.15 0.13
-    mos MCOREON nmos pbias enable coredrain 0.3 0.13
-    mos MCOREOFFN nmos nbias enb VSS 0.3 0.13
-    mos MKICKRESET nmos kick enb VSS 0.15 0.13
-    mos MREPON nmos phigh high repdrain 0.6 0.13
-    mos MREQRANGEN nmos requestb RANGE requeststack 0.3 0.5
-    mos MREQENN nmos requeststack enable VSS 0.3 0.5
-    mos MLOWIN nmos low ramp VSS 1 0.13
+    mirror nmos 1 2 {
+        {MDIODE nbias nbias VSS 3}
+        {MGM coredrain nbias rtop 24}
+        {MREPGM repdrain nbias reptop 48}
+    }
+    mos MHIGHLOAD nmos highfeed nbias VSS 1 2
     mos MHIGHOFF nmos high ramp highfeed 0.15 0.13
     mos MHIGHCLEAR nmos high enb VSS 0.15 0.13
+    mos MLOWIN nmos low ramp VSS 1 0.13
     mos MCDOWN1 nmos delayedb low cellbottom 0.3 0.13
     mos MCDOWN2 nmos cellbottom high VSS 0.3 0.13
     mos MCINVN nmos delayed delayedb VSS 0.15 0.13
@@ -493,66 +542,45 @@ block cinreg_bias {
     mos MHIBKICKN nmos hibstack2 kick hibstack3 0.6 0.13
     mos MHIBENN nmos hibstack3 enable VSS 0.6 0.13
     mos MHIN nmos HI HIB VSS 0.3 0.13
-
-    # nbias mirror
-    mirror nmos 1 2 {
-        {MDIODE nbias nbias VSS 3}
-        {MGM coredrain nbias rtop 24}
-        {MREPGM repdrain nbias reptop 48}
-        {MHIGHLOAD highfeed nbias VSS 1}
-    }
+    mos MKICKRESET nmos kick enb VSS 0.15 0.13
+    mos MREPON nmos phigh high repdrain 0.6 0.13
+    mos MCOREON nmos pbias enable coredrain 0.3 0.13
+    mos MCOREOFFN nmos nbias enb VSS 0.3 0.13
+    mos MENINVN nmos enb EN VSS 0.15 0.13
+    mos MENBUFN nmos enable enb VSS 0.15 0.13
+    mos MREQRANGEN nmos requestb RANGE requeststack 0.3 0.5
+    mos MREQENN nmos requeststack enable VSS 0.3 0.5
     group_end nmos
 
+    junction
+    mim C1 kick VSS 4 4
+
     group_start
-    mos MENINV pmos enb EN VIN 0.3 0.5
+    mos MREQEN pmos requestb enable VIN 0.3 0.5
+    mos MREQRANGE pmos requestb RANGE VIN 0.3 0.5
     mos MENBUF pmos enable enb VIN 0.3 0.5
+    mos MENINV pmos enb EN VIN 0.3 0.5
     mos MCOREOFFP pmos pbias enable VIN 0.3 0.5
     mos MKICKON pmos kickfeed enb VIN 0.3 0.5
     mos MKICK pmos nbias kick kickfeed 0.15 4
-    mos MRELEASEON pmos phigh high releasefeed 0.3 0.13
-    mos MGATEOFF pmos phigh enable VIN 0.3 0.13
-    mos MREQRANGE pmos requestb RANGE VIN 0.3 0.5
-    mos MREQEN pmos requestb enable VIN 0.3 0.5
-    mos MRAMPOFF pmos ramp enable VIN 0.3 0.5
-    mos MRAMPHOLD pmos ramp kick VIN 0.3 0.5
-    mos MLOWOFF pmos low ramp lowfeed 0.3 0.5
-    mos MHIGHIN pmos high ramp VIN 1 0.5
-    mos MCUP1 pmos celltop low VIN 0.6 0.13
-    mos MCUP2 pmos delayedb high celltop 0.6 0.13
-    mos MCINV pmos delayed delayedb VIN 0.3 0.13
-    mos MCKEEP pmos delayedb delayed VIN 0.15 6
-    mos MHIBDELAY pmos HIB delayed VIN 0.3 0.13
-    mos MHIBHIGH pmos HIB high VIN 0.3 0.13
-    mos MHIBKICK pmos HIB kick VIN 0.3 0.13
-    mos MHIBEN pmos HIB enable VIN 0.3 0.13
     mos MHI pmos HI HIB VIN 0.6 0.13
-
-    # pbias mirror
-    mirror pmos 0.5 2 {
-        {MPDIODE pbias pbias VIN 3}
-        {MMIRROR nbias pbias VIN 3}
-        {MKICKSENSE kick pbias VIN 2}
-        {MAMP IAMP pbias VIN 5}
-        {MRELEASE releasefeed pbias VIN 1}
-        {MLOWLOAD lowfeed pbias VIN 1}
-    }
-
-    # high-range mirror
-    mirror pmos 0.5 2 {
-        {MREPLICA phigh phigh VIN 6}
-        {MAMPHIGH IAMP phighslow VIN 45}
-        {MPASS IPASS phighslow VIN 25}
-    }
+    mos MHIBEN pmos HIB enable VIN 0.3 0.13
+    mos MHIBKICK pmos HIB kick VIN 0.3 0.13
+    mos MHIBHIGH pmos HIB high VIN 0.3 0.13
+    mos MHIBDELAY pmos HIB delayed VIN 0.3 0.13
+    mos MCKEEP pmos delayedb delayed VIN 0.15 6
+    mos MCINV pmos delayed delayedb VIN 0.3 0.13
+    mos MCUP2 pmos delayedb high celltop 0.6 0.13
+    mos MCUP1 pmos celltop low VIN 0.6 0.13
+    mos MLOWOFF pmos low ramp lowfeed 0.3 0.5
+    mos MLOWLOAD pmos lowfeed pbias VIN 0.5 2
+    mos MHIGHIN pmos high ramp VIN 1 0.5
+    mos MRAMPHOLD pmos ramp kick VIN 0.3 0.5
+    mos MRAMPOFF pmos ramp enable VIN 0.3 0.5
+    mos MGATEOFF pmos phigh enable VIN 0.3 0.13
+    mos MRELEASEON pmos phigh high releasefeed 0.3 0.13
+    mos MRELEASE pmos releasefeed pbias VIN 0.5 2
     group_end pmos
-
-    # R1 in two units about R3 (half of R1), dummies at the ends
-    resistors RCORE 182.5 5
-    strap RCORE R1 0 1
-    strap RCORE R1 2 3
-    strap RCORE R2 3 4
-    tap RCORE 0 VSS
-    tap RCORE 1 reptop
-    tap RCORE 2 rtop
 
     # R2 and RHIGHGATE in four units each
     resistors RSLOW 180 10
@@ -567,10 +595,33 @@ block cinreg_bias {
     tap RSLOW 5 phigh
     tap RSLOW 8 phighslow
 
-    mim C1 kick VSS 4 4
-    mim CHIGHGATE VIN phighslow 18 18
     mim C2A VIN ramp 22.35 22.35
     mim C2B VIN ramp 22.35 22.35
+    mim CHIGHGATE VIN phighslow 18 18
+
+    # R1 in two units about R3 (half of R1), dummies at the ends
+    resistors RCORE 182.5 5
+    strap RCORE R1 0 1
+    strap RCORE R1 2 3
+    strap RCORE R2 3 4
+    tap RCORE 0 VSS
+    tap RCORE 1 reptop
+    tap RCORE 2 rtop
+
+    group_start
+    mirror pmos 0.5 2 {
+        {MPDIODE pbias pbias VIN 3}
+        {MMIRROR nbias pbias VIN 3}
+        {MKICKSENSE kick pbias VIN 2}
+        {MAMP IAMP pbias VIN 5}
+    }
+    mirror pmos 0.5 2 {
+        {MREPLICA phigh phigh VIN 6}
+        {MAMPHIGH IAMP phighslow VIN 45}
+        {MPASS IPASS phighslow VIN 25}
+    }
+    group_end pmos
+    junction
 
     tracks {VIN VSS EN RANGE HI HIB IAMP IPASS}
 }
