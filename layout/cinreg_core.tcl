@@ -200,30 +200,41 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
 
 # Single-finger units of several transistors, spread evenly or in the order
 # given, a dummy at each end. Each member is {name drain gate source fingers}.
+# Names of the members, each as often as its fingers, spread evenly.
+proc spread {members} {
+    set total 0
+    foreach member $members {
+        set count([lindex $member 0]) 0
+        incr total [lindex $member end]
+    }
+    set order {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set lag -1e9
+        foreach member $members {
+            set name [lindex $member 0]
+            set fingers [lindex $member end]
+            set behind [expr {double($fingers) * ($slot + 1) / $total - $count($name)}]
+            if {$count($name) < $fingers && $behind > $lag} {
+                set lag $behind
+                set best $name
+            }
+        }
+        lappend order $best
+        incr count($best)
+    }
+    return $order
+}
+
 proc mirror {type w l members {order {}}} {
     global row
     set rail [expr {$type eq "nmos" ? "VSS" : "VIN"}]
-    set total 0
     foreach member $members {
         set placed([lindex $member 0]) 0
-        set count([lindex $member 0]) 0
-        incr total [lindex $member 4]
     }
     if {![llength $order]} {
-        for {set slot 0} {$slot < $total} {incr slot} {
-            set lag -1e9
-            foreach member $members {
-                lassign $member name drain gate source fingers
-                set behind [expr {double($fingers) * ($slot + 1) / $total - $count($name)}]
-                if {$count($name) < $fingers && $behind > $lag} {
-                    set lag $behind
-                    set best $name
-                }
-            }
-            lappend order $best
-            incr count($best)
-        }
+        set order [spread $members]
     }
+
     # the units of one gate net share a Metal2 line above the row and rise once
     set gates {}
     foreach member $members {
@@ -236,10 +247,17 @@ proc mirror {type w l members {order {}}} {
     }
     set first [lindex $members 0 0]
     mos ${first}_DUMMYL $type $rail $rail $rail $w $l
+    # Every other unit is turned about (its drain on the right), so that neighbours
+    # face each other with the same net and their drops do not couple.
+    set flip 0
     foreach name $order {
         lassign [lsearch -inline -index 0 $members $name] name drain gate source
+        if {$flip} {
+            lassign [list $source $drain] drain source
+        }
         mos ${name}_$placed($name) $type $drain $gate $source $w $l 1 [lsearch $gates $gate]
         incr placed($name)
+        set flip [expr {!$flip}]
     }
     mos ${first}_DUMMYR $type $rail $rail $rail $w $l
     foreach net $gates {
@@ -343,32 +361,44 @@ proc mim {name top bottom w l} {
 }
 
 # Tracks, the links between them, the block's ring and its port labels.
-proc tracks {ports} {
+proc tracks {ports order} {
     global row
     lassign $row(extent) left bottom right top
     set lower_top [expr {$row(bottom) - 3.0}]
     set upper_bottom [expr {$row(top) + 3.0}]
     set edge [expr {$left - 2.0}]
-    # the nets with the most pins take the tracks nearest the row
+    # Tracks go out from the row in the order of the groups given, busiest net
+    # first within a group; "*" stands for every net not named.
+    set named [concat {*}[lsearch -all -inline -not $order *]]
     foreach band {lower upper} {
         set counts {}
         foreach entry $row($band) {
             dict incr counts [lindex $entry 0]
         }
-        set nets($band) [dict keys [lsort -stride 2 -index 1 -integer -decreasing $counts]]
+        set busiest [dict keys [lsort -stride 2 -index 1 -integer -decreasing $counts]]
+        set nets($band) {}
+        foreach group $order {
+            foreach net $busiest {
+                if {($group eq "*" && $net ni $named) || $net in $group} {
+                    lappend nets($band) $net
+                }
+            }
+        }
     }
+
+    # a 2 um pitch keeps the coupling between long neighbours to a few fF
     set index 0
     foreach net $nets(lower) {
-        set track(lower,$net) [expr {$lower_top - $index}]
+        set track(lower,$net) [expr {$lower_top - 2.0 * $index}]
         incr index
     }
-    set lowest [expr {$lower_top - $index}]
+    set lowest [expr {$lower_top - 2.0 * $index}]
     set index 0
     foreach net $nets(upper) {
-        set track(upper,$net) [expr {$upper_bottom + $index}]
+        set track(upper,$net) [expr {$upper_bottom + 2.0 * $index}]
         incr index
     }
-    set highest [expr {$upper_bottom + $index}]
+    set highest [expr {$upper_bottom + 2.0 * $index}]
 
     # drops and rises
     foreach band {lower upper} {
@@ -519,16 +549,25 @@ block cinreg_divider {
 }
 
 # BIAS
-# Logic and the weak detector nodes sit together in the middle, between the NMOS
-# mirror on the left and the resistors, C2 and the PMOS mirrors on the right,
-# to keep the wiring on the 20 nA nodes short.
+# Logic and the weak detector nodes sit together between the NMOS mirror and the
+# PMOS mirrors, to keep the wiring on the 20 nA nodes short.
 block cinreg_bias {
+    # R1 in two units about R3 (half of R1), dummies at the ends
+    resistors RCORE 182.5 5
+    strap RCORE R1 0 1
+    strap RCORE R1 2 3
+    strap RCORE R2 3 4
+    tap RCORE 0 VSS
+    tap RCORE 1 reptop
+    tap RCORE 2 rtop
+
+    # MDIODE at the centre, MGM about it and MREPGM outside, on one centroid
     group_start
     mirror nmos 1 2 {
         {MDIODE nbias nbias VSS 3}
         {MGM coredrain nbias rtop 24}
         {MREPGM repdrain nbias reptop 48}
-    }
+    } [concat [lrepeat 24 MREPGM] [lrepeat 12 MGM] [lrepeat 3 MDIODE] [lrepeat 12 MGM] [lrepeat 24 MREPGM]]
     mos MHIGHLOAD nmos highfeed nbias VSS 1 2
     mos MHIGHOFF nmos high ramp highfeed 0.15 0.13
     mos MHIGHCLEAR nmos high enb VSS 0.15 0.13
@@ -580,7 +619,22 @@ block cinreg_bias {
     mos MGATEOFF pmos phigh enable VIN 0.3 0.13
     mos MRELEASEON pmos phigh high releasefeed 0.3 0.13
     mos MRELEASE pmos releasefeed pbias VIN 0.5 2
+
+    # MREPLICA together at the centre keeps the slow phigh node short
+    mirror pmos 0.5 2 {
+        {MPDIODE pbias pbias VIN 3}
+        {MMIRROR nbias pbias VIN 3}
+        {MKICKSENSE kick pbias VIN 2}
+        {MAMP IAMP pbias VIN 5}
+    }
+    set outputs [spread {{MAMPHIGH 45} {MPASS 25}}]
+    mirror pmos 0.5 2 {
+        {MREPLICA phigh phigh VIN 6}
+        {MAMPHIGH IAMP phighslow VIN 45}
+        {MPASS IPASS phighslow VIN 25}
+    } [concat [lrange $outputs 0 34] [lrepeat 6 MREPLICA] [lrange $outputs 35 end]]
     group_end pmos
+    junction
 
     # R2 and RHIGHGATE in four units each
     resistors RSLOW 180 10
@@ -595,35 +649,14 @@ block cinreg_bias {
     tap RSLOW 5 phigh
     tap RSLOW 8 phighslow
 
+    mim CHIGHGATE VIN phighslow 18 18
     mim C2A VIN ramp 22.35 22.35
     mim C2B VIN ramp 22.35 22.35
-    mim CHIGHGATE VIN phighslow 18 18
 
-    # R1 in two units about R3 (half of R1), dummies at the ends
-    resistors RCORE 182.5 5
-    strap RCORE R1 0 1
-    strap RCORE R1 2 3
-    strap RCORE R2 3 4
-    tap RCORE 0 VSS
-    tap RCORE 1 reptop
-    tap RCORE 2 rtop
-
-    group_start
-    mirror pmos 0.5 2 {
-        {MPDIODE pbias pbias VIN 3}
-        {MMIRROR nbias pbias VIN 3}
-        {MKICKSENSE kick pbias VIN 2}
-        {MAMP IAMP pbias VIN 5}
-    }
-    mirror pmos 0.5 2 {
-        {MREPLICA phigh phigh VIN 6}
-        {MAMPHIGH IAMP phighslow VIN 45}
-        {MPASS IPASS phighslow VIN 25}
-    }
-    group_end pmos
-    junction
-
-    tracks {VIN VSS EN RANGE HI HIB IAMP IPASS}
+    # the core's nodes nearest the row, the outputs between the rails, and every
+    # node that moves with RANGE or EN beyond them
+    tracks {VIN VSS EN RANGE HI HIB IAMP IPASS} \
+        {{nbias pbias rtop coredrain} VIN {IAMP IPASS} VSS *}
 }
 
 # CORE
