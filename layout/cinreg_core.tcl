@@ -75,7 +75,7 @@ proc wire {layer width x1 y1 x2 y2} {
     }
 }
 
-# Via stack from metal level "from" up to "to"; TopVia1 needs TopMetal1's width.
+# Via stack from metal level "from" up to "to". TopVia1 is drawn at TopMetal1's width.
 proc via {x y from to {size 0.6}} {
     for {set level $from} {$level < $to} {incr level} {
         set half [expr {$level == 5 ? 1.0 : $size / 2.0}]
@@ -103,7 +103,7 @@ proc pad {layer x y width height} {
 # ROWS AND TRACKS
 # Devices stand in one row. Drains, sources, plates and resistor ends drop on
 # Metal3 to a Metal4 track of their net below the row, and gates rise to a
-# track above it. A net with tracks on both sides is joined past the row's end.
+# track above it. A net with tracks on both sides is joined at a junction.
 
 proc row_start {} {
     global row
@@ -115,6 +115,7 @@ proc row_start {} {
     set row(upper) {}
     set row(extent) {0 0 0 0}
     set row(junctions) {}
+    set row(dummies) 0
 }
 
 proc grow_extent {left bottom right top} {
@@ -145,7 +146,7 @@ proc rise {net x y} {
     lappend row(upper) [list $net $x $y]
 }
 
-# Drain, gate, source; the bulk is the row's tie strip. Drain and source leave
+# Drain, gate and source nets. The bulk is the row's tie strip. Drain and source leave
 # their strips sideways on Metal1 and Metal2, which gives the short-channel
 # devices room for two Metal3 drops and the narrow strips their Metal1 area.
 proc mos {name type drain gate source w l {nf 1} {bus ""}} {
@@ -198,8 +199,6 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
     advance $name 2.0
 }
 
-# Single-finger units of several transistors, spread evenly or in the order
-# given, a dummy at each end. Each member is {name drain gate source fingers}.
 # Names of the members, each as often as its fingers, spread evenly.
 proc spread {members} {
     set total 0
@@ -225,11 +224,15 @@ proc spread {members} {
     return $order
 }
 
+# Single-finger units of several transistors, spread evenly or in the order
+# given, a dummy at each end. Each member is {name drain gate source fingers}.
 proc mirror {type w l members {order {}}} {
     global row
     set rail [expr {$type eq "nmos" ? "VSS" : "VIN"}]
     foreach member $members {
-        set placed([lindex $member 0]) 0
+        if {![info exists row(placed,[lindex $member 0])]} {
+            set row(placed,[lindex $member 0]) 0
+        }
     }
     if {![llength $order]} {
         set order [spread $members]
@@ -246,7 +249,7 @@ proc mirror {type w l members {order {}}} {
         set row(bus,$net) {}
     }
     set first [lindex $members 0 0]
-    mos ${first}_DUMMYL $type $rail $rail $rail $w $l
+    mos ${first}_DUMMY[incr row(dummies)] $type $rail $rail $rail $w $l
     # Every other unit is turned about (its drain on the right), so that neighbours
     # face each other with the same net and their drops do not couple.
     set flip 0
@@ -255,11 +258,11 @@ proc mirror {type w l members {order {}}} {
         if {$flip} {
             lassign [list $source $drain] drain source
         }
-        mos ${name}_$placed($name) $type $drain $gate $source $w $l 1 [lsearch $gates $gate]
-        incr placed($name)
+        mos ${name}_$row(placed,$name) $type $drain $gate $source $w $l 1 [lsearch $gates $gate]
+        incr row(placed,$name)
         set flip [expr {!$flip}]
     }
-    mos ${first}_DUMMYR $type $rail $rail $rail $w $l
+    mos ${first}_DUMMY[incr row(dummies)] $type $rail $rail $rail $w $l
     foreach net $gates {
         set xs {}
         foreach {x y} $row(bus,$net) {
@@ -368,7 +371,7 @@ proc tracks {ports order} {
     set upper_bottom [expr {$row(top) + 3.0}]
     set edge [expr {$left - 2.0}]
     # Tracks go out from the row in the order of the groups given, busiest net
-    # first within a group; "*" stands for every net not named.
+    # first within a group. A "*" group stands for every net not named.
     set named [concat {*}[lsearch -all -inline -not $order *]]
     foreach band {lower upper} {
         set counts {}
@@ -510,7 +513,7 @@ block cinreg_divider {
         wire metal1 0.3 $column_x($column) $bottom $edge $bottom
     }
 
-    # chain; a terminal left alone still needs Metal2 area
+    # chain, with Metal2 area on the terminals left alone
     foreach column {0 0 5} end [list $top $bottom $bottom] {
         rect metal2 [expr {$column_x($column) - 0.2}] [expr {$end - 0.25}] \
             [expr {$column_x($column) + 0.2}] [expr {$end + 0.25}]
@@ -528,7 +531,7 @@ block cinreg_divider {
     place CFF cap_cmim $cap_left [expr {$cap_top - 21.2}] w 20 l 20
     lassign [pin CFF C1] plate_x plate_y
 
-    # VSNS: up out of R1, over the array on Metal4, onto the top plate
+    # VSNS up out of R1, over the array on Metal4 and onto the top plate
     set jog [expr {$top + 2.5}]
     wire metal2 0.4 $column_x(2) $top $column_x(2) $jog
     via $column_x(2) $jog 2 4
@@ -536,7 +539,7 @@ block cinreg_divider {
     via $column_x(2) $plate_y 4 6
     wire metal6 2.0 $column_x(2) $plate_y $plate_x $plate_y
 
-    # FB: down from R1 and R2 onto the bottom plate
+    # FB down from R1 and R2 onto the bottom plate
     set feed_y [expr {$plate_y - 7.5}]
     wire metal2 0.4 $column_x(1) $bottom $column_x(1) $feed_y
     via $column_x(1) $feed_y 2 5
@@ -552,6 +555,16 @@ block cinreg_divider {
 # Logic and the weak detector nodes sit together between the NMOS mirror and the
 # PMOS mirrors, to keep the wiring on the 20 nA nodes short.
 block cinreg_bias {
+    # One centroid: R1 and R3 at the centre, MDIODE and MGM beside them and MREPGM
+    # outside, so that no drop of the switched replica crosses the rtop track.
+    set core {
+        {MDIODE nbias nbias VSS 3}
+        {MGM coredrain nbias rtop 24}
+        {MREPGM repdrain nbias reptop 48}
+    }
+    group_start
+    mirror nmos 1 2 $core [concat [lrepeat 24 MREPGM] [lrepeat 12 MGM] MDIODE]
+
     # R1 in two units about R3 (half of R1), dummies at the ends
     resistors RCORE 182.5 5
     strap RCORE R1 0 1
@@ -561,13 +574,7 @@ block cinreg_bias {
     tap RCORE 1 reptop
     tap RCORE 2 rtop
 
-    # MDIODE at the centre, MGM about it and MREPGM outside, on one centroid
-    group_start
-    mirror nmos 1 2 {
-        {MDIODE nbias nbias VSS 3}
-        {MGM coredrain nbias rtop 24}
-        {MREPGM repdrain nbias reptop 48}
-    } [concat [lrepeat 24 MREPGM] [lrepeat 12 MGM] [lrepeat 3 MDIODE] [lrepeat 12 MGM] [lrepeat 24 MREPGM]]
+    mirror nmos 1 2 $core [concat MDIODE MDIODE [lrepeat 12 MGM] [lrepeat 24 MREPGM]]
     mos MHIGHLOAD nmos highfeed nbias VSS 1 2
     mos MHIGHOFF nmos high ramp highfeed 0.15 0.13
     mos MHIGHCLEAR nmos high enb VSS 0.15 0.13
@@ -656,7 +663,7 @@ block cinreg_bias {
     # the core's nodes nearest the row, the outputs between the rails, and every
     # node that moves with RANGE or EN beyond them
     tracks {VIN VSS EN RANGE HI HIB IAMP IPASS} \
-        {{nbias pbias rtop coredrain} VIN {IAMP IPASS} VSS *}
+        {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IPASS} VSS *}
 }
 
 # CORE
