@@ -177,7 +177,12 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
                 rect metal1 $x [expr {$y - 0.105}] [expr {$out + $side * 0.15}] [expr {$y + 0.105}]
                 rect metal2 $x [expr {$y - 0.15}] [expr {$out + $side * 0.15}] [expr {$y + 0.15}]
                 via $out $y 2 3 0.3
-                drop $net $out $y
+                # a diode's drain joins its gate above the row
+                if {$net eq $gate} {
+                    rise $net $out $y
+                } else {
+                    drop $net $out $y
+                }
             }
             G - G0 {
                 if {$bus ne ""} {
@@ -276,10 +281,12 @@ proc mirror {type w l members {order {}}} {
 }
 
 # Room in the row where a net's track below meets its track above, one slot a net.
+# The links run the height of both bands side by side, so they are 2 um apart and
+# taken in the order of the tracks, with the rails between quiet and switching nets.
 proc junction {{slots 16}} {
     global row
-    lappend row(junctions) [list [expr {$row(x) + 0.5}] $slots]
-    set row(x) [expr {$row(x) + $slots + 1.0}]
+    lappend row(junctions) [list [expr {$row(x) + 1.0}] $slots]
+    set row(x) [expr {$row(x) + 2.0 * $slots + 1.0}]
 }
 
 # Tie strip under the transistors placed since the group began.
@@ -372,7 +379,7 @@ proc tracks {ports order} {
     set edge [expr {$left - 2.0}]
     # Tracks go out from the row in the order of the groups given, busiest net
     # first within a group. A "*" group stands for every net not named.
-    set named [concat {*}[lsearch -all -inline -not $order *]]
+    set named [concat {*}[lsearch -all -inline -not -exact $order *]]
     foreach band {lower upper} {
         set counts {}
         foreach entry $row($band) {
@@ -435,7 +442,7 @@ proc tracks {ports order} {
         if {$best < 0} {
             error "no junction slot left for $net"
         }
-        set link [expr {[lindex $row(junctions) $best 0] + $used($best)}]
+        set link [expr {[lindex $row(junctions) $best 0] + 2.0 * $used($best)}]
         incr used($best)
         wire metal3 0.3 $link $track(lower,$net) $link $track(upper,$net)
         via $link $track(lower,$net) 3 4 0.4
