@@ -1,0 +1,690 @@
+set out [file normalize build/gds]
+file mkdir $out
+drc off
+snap internal
+
+# HELPERS
+
+# Every pin of a placed generator cell, in the coordinates of the cell being drawn.
+proc place {name device x y args} {
+    global pins made current
+    box values ${x}um ${y}um ${x}um ${y}um
+    set key [list $device {*}$args]
+    if {[info exists made($key)]} {
+        # A second generator call with the same values would draw into the same cell again.
+        getcell $made($key)
+        identify $name
+    } else {
+        magic::gencell sg13g2::$device $name {*}$args
+        set made($key) [instance list celldef $name]
+    }
+    select cell $name
+    set box [select bbox]
+    set pins($name.bbox) $box
+    lassign $box px py
+    load [instance list celldef $name]
+    select top cell
+    lassign [select bbox] cx cy
+    for {set index [port first]} {$index >= 0 && $index <= [port last]} {incr index} {
+        set port [port $index name]
+        findlabel $port
+        lassign [box values] lx ly
+        set pins($name.$port) [list [snap [expr {$lx + $px - $cx}]] [snap [expr {$ly + $py - $cy}]]]
+    }
+    load $current
+    select clear
+}
+
+proc snap {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc pin {name port} {
+    global pins
+    return $pins($name.$port)
+}
+
+proc bbox {name} {
+    global pins
+    return $pins($name.bbox)
+}
+
+proc x {name port} { lindex [pin $name $port] 0 }
+proc y {name port} { lindex [pin $name $port] 1 }
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Straight segment, squared off half a width past both ends.
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } elseif {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    } else {
+        error "wire $layer ($x1 $y1) ($x2 $y2) is not straight"
+    }
+}
+
+# Via stack from metal level "from" up to "to". TopVia1 is drawn at TopMetal1's width.
+proc via {x y from to {size 0.6}} {
+    for {set level $from} {$level < $to} {incr level} {
+        set half [expr {$level == 5 ? 1.0 : $size / 2.0}]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    if {$to == 6} {
+        rect metal6 [expr {$x - 1.4}] [expr {$y - 1.4}] [expr {$x + 1.4}] [expr {$y + 1.4}]
+    }
+}
+
+proc port_label {name layer x y {size 0.6}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# ROWS AND TRACKS
+# Devices stand in one row. Drains, sources, plates and resistor ends drop on
+# Metal3 to a Metal4 track of their net below the row, and gates rise to a
+# track above it. A net with tracks on both sides is joined at a junction.
+
+proc row_start {} {
+    global row
+    array unset row
+    set row(x) 0.0
+    set row(top) 0.0
+    set row(bottom) 0.0
+    set row(lower) {}
+    set row(upper) {}
+    set row(extent) {0 0 0 0}
+    set row(junctions) {}
+    set row(dummies) 0
+}
+
+proc grow_extent {left bottom right top} {
+    global row
+    lassign $row(extent) x1 y1 x2 y2
+    set row(extent) [list [expr {min($x1, $left)}] [expr {min($y1, $bottom)}] \
+        [expr {max($x2, $right)}] [expr {max($y2, $top)}]]
+}
+
+proc advance {name {gap 1.0} {tall 0}} {
+    global row
+    lassign [bbox $name] left bottom right top
+    set row(x) [expr {$right + $gap}]
+    if {!$tall} {
+        set row(top) [expr {max($row(top), $top)}]
+    }
+    set row(bottom) [expr {min($row(bottom), $bottom)}]
+    grow_extent $left $bottom $right $top
+}
+
+proc drop {net x y} {
+    global row
+    lappend row(lower) [list $net $x $y]
+}
+
+proc rise {net x y} {
+    global row
+    lappend row(upper) [list $net $x $y]
+}
+
+# Drain, gate and source nets. The bulk is the row's tie strip. Drain and source leave
+# their strips sideways on Metal1 and Metal2, which gives the short-channel
+# devices room for two Metal3 drops and the narrow strips their Metal1 area.
+proc mos {name type drain gate source w l {nf 1} {bus ""}} {
+    global row pins
+    # On a narrow long gate the generator's poly contact comes within 0.12 um of the
+    # strips' Metal1 (M1.b), so such a gate gets its own contact on a poly neck.
+    set neck [expr {$w < 0.3 && $l > 2}]
+    set contacts [expr {$neck ? 0 : 1}]
+    place $name sg13_lv_$type $row(x) 0 w $w l $l nf $nf conn_gates 1 viagate 0 botc 0 topc $contacts
+    lassign [bbox $name] left bottom right top
+    set middle [expr {($left + $right) / 2.0}]
+    if {$neck} {
+        set centre [y $name D]
+        set contact [expr {$centre + $w / 2.0 + 0.55}]
+        rect poly [expr {$middle - 0.15}] [expr {$centre + $w / 2.0 + 0.05}] [expr {$middle + 0.15}] [expr {$contact + 0.15}]
+        pad pc $middle $contact 0.3 0.3
+        set pins($name.G) [list $middle $contact]
+        set top [expr {max($top, $contact + 0.15)}]
+    }
+    foreach key [array names pins $name.*] {
+        set port [lindex [split $key .] end]
+        lassign $pins($key) x y
+        switch -glob $port {
+            D* - S* {
+                set net [expr {[string index $port 0] eq "D" ? $drain : $source}]
+                set side [expr {$x < $middle ? -1 : 1}]
+                set out [expr {$x + $side * 0.45}]
+                rect metal1 $x [expr {$y - 0.105}] [expr {$out + $side * 0.15}] [expr {$y + 0.105}]
+                rect metal2 $x [expr {$y - 0.15}] [expr {$out + $side * 0.15}] [expr {$y + 0.15}]
+                via $out $y 2 3 0.3
+                # a diode's drain joins its gate above the row
+                if {$net eq $gate} {
+                    rise $net $out $y
+                } else {
+                    drop $net $out $y
+                }
+            }
+            G - G0 {
+                if {$bus ne ""} {
+                    # onto the mirror's own Metal2 gate line number $bus
+                    set stub [expr {$top + 0.6 * ($bus + 1)}]
+                    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $stub
+                    via $x $stub 1 2 0.3
+                    lappend row(bus,$gate) $x $stub
+                    continue
+                }
+                set stub [expr {$top + 0.6}]
+                rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $stub
+                via $x $stub 1 3 0.3
+                pad metal2 $x $stub 0.3 0.5
+                rise $gate $x $stub
+            }
+        }
+    }
+    advance $name 2.0
+}
+
+# Names of the members, each as often as its fingers, spread evenly.
+proc spread {members} {
+    set total 0
+    foreach member $members {
+        set count([lindex $member 0]) 0
+        incr total [lindex $member end]
+    }
+    set order {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set lag -1e9
+        foreach member $members {
+            set name [lindex $member 0]
+            set fingers [lindex $member end]
+            set behind [expr {double($fingers) * ($slot + 1) / $total - $count($name)}]
+            if {$count($name) < $fingers && $behind > $lag} {
+                set lag $behind
+                set best $name
+            }
+        }
+        lappend order $best
+        incr count($best)
+    }
+    return $order
+}
+
+# Single-finger units of several transistors, spread evenly or in the order
+# given, a dummy at each end. Each member is {name drain gate source fingers}.
+proc mirror {type w l members {order {}}} {
+    global row
+    set rail [expr {$type eq "nmos" ? "VSS" : "VIN"}]
+    foreach member $members {
+        if {![info exists row(placed,[lindex $member 0])]} {
+            set row(placed,[lindex $member 0]) 0
+        }
+    }
+    if {![llength $order]} {
+        set order [spread $members]
+    }
+
+    # the units of one gate net share a Metal2 line above the row and rise once
+    set gates {}
+    foreach member $members {
+        if {[lindex $member 2] ni $gates} {
+            lappend gates [lindex $member 2]
+        }
+    }
+    foreach net $gates {
+        set row(bus,$net) {}
+    }
+    set first [lindex $members 0 0]
+    mos ${first}_DUMMY[incr row(dummies)] $type $rail $rail $rail $w $l
+    # Every other unit is turned about (its drain on the right), so that neighbours
+    # face each other with the same net and their drops do not couple.
+    set flip 0
+    foreach name $order {
+        lassign [lsearch -inline -index 0 $members $name] name drain gate source
+        if {$flip} {
+            lassign [list $source $drain] drain source
+        }
+        mos ${name}_$row(placed,$name) $type $drain $gate $source $w $l 1 [lsearch $gates $gate]
+        incr row(placed,$name)
+        set flip [expr {!$flip}]
+    }
+    mos ${first}_DUMMY[incr row(dummies)] $type $rail $rail $rail $w $l
+    foreach net $gates {
+        set xs {}
+        foreach {x y} $row(bus,$net) {
+            lappend xs $x
+        }
+        set start [tcl::mathfunc::min {*}$xs]
+        wire metal2 0.3 $start $y [tcl::mathfunc::max {*}$xs] $y
+        via $start $y 2 3 0.3
+        rise $net $start $y
+    }
+}
+
+# Room in the row where a net's track below meets its track above, one slot a net.
+# The links run the height of both bands side by side, so they are 2 um apart and
+# taken in the order of the tracks, with the rails between quiet and switching nets.
+proc junction {{slots 16}} {
+    global row
+    lappend row(junctions) [list [expr {$row(x) + 1.0}] $slots]
+    set row(x) [expr {$row(x) + 2.0 * $slots + 1.0}]
+}
+
+# Tie strip under the transistors placed since the group began.
+proc group_start {} {
+    global row
+    set row(x) [expr {$row(x) + 3.0}]
+    set row(group) $row(x)
+}
+
+proc group_end {type} {
+    global row
+    set left [expr {$row(group) - 1.5}]
+    set right [expr {$row(x) - 1.0}]
+    set strip [expr {$row(bottom) - 1.0}]
+    if {$type eq "nmos"} {
+        set diffusion psd
+        set contact psc
+        set net VSS
+    } else {
+        set diffusion nsd
+        set contact nsc
+        set net VIN
+        rect nwell [expr {$left - 0.6}] [expr {$strip - 0.6}] [expr {$right + 0.6}] [expr {$row(top) + 0.3}]
+    }
+    rect $diffusion [expr {$left - 0.2}] [expr {$strip - 0.3}] [expr {$right + 0.2}] [expr {$strip + 0.3}]
+    rect $contact $left [expr {$strip - 0.15}] $right [expr {$strip + 0.15}]
+    via $left $strip 1 3 0.3
+    pad metal2 $left $strip 0.3 0.5
+    drop $net $left $strip
+    set row(x) [expr {$row(x) + 3.0}]
+    grow_extent [expr {$left - 0.6}] [expr {$strip - 0.6}] $right $row(top)
+}
+
+# Resistor array with a dummy unit at each end, tied to the array's own ring.
+proc resistors {name l columns} {
+    global row
+    place $name rhigh $row(x) 0 w 0.5 l $l nx $columns guard 1 bar 0
+    set top [y $name R1_0]
+    set bottom [y $name R2_0]
+    for {set column 0} {$column < $columns} {incr column} {
+        foreach end [list $top $bottom] {
+            pad metal2 [x $name R1_$column] $end 0.4 0.5
+        }
+    }
+    foreach column [list 0 [expr {$columns - 1}]] side {-1 1} {
+        set x [x $name R1_$column]
+        set edge [expr {$x + $side * 1.0}]
+        wire metal1 0.3 $x $top $edge $top
+        wire metal1 0.3 $x $bottom $edge $bottom
+    }
+    advance $name 2.0 1
+}
+
+# Metal2 link between two columns at one end ("R1" top, "R2" bottom).
+proc strap {name end from to} {
+    wire metal2 0.4 [x $name ${end}_$from] [y $name ${end}_$from] [x $name ${end}_$to] [y $name ${end}_$to]
+}
+
+proc tap {name column net} {
+    lassign [pin $name R2_$column] x y
+    via $x $y 2 3 0.3
+    drop $net $x $y
+}
+
+# MIM capacitor, top plate out to the left on TopMetal1, bottom plate to the right on Metal5.
+proc mim {name top bottom w l} {
+    global row
+    set x [expr {$row(x) + 3.0}]
+    place $name cap_cmim $x 0 w $w l $l
+    lassign [bbox $name] left lower right upper
+    set level [expr {$lower + 2.5}]
+    set plate_left [expr {$left - 2.5}]
+    via $plate_left $level 3 6
+    wire metal6 2.0 $plate_left $level [expr {$left + 3.0}] $level
+    drop $top $plate_left $level
+    lassign [pin $name C2] edge
+    set plate_right [expr {$right + 1.5}]
+    via $plate_right $level 3 5
+    wire metal5 0.8 [expr {$edge - 0.5}] $level $plate_right $level
+    drop $bottom $plate_right $level
+    advance $name 3.0
+}
+
+# Tracks, the links between them, the block's ring and its port labels.
+proc tracks {ports order} {
+    global row
+    lassign $row(extent) left bottom right top
+    set lower_top [expr {$row(bottom) - 3.0}]
+    set upper_bottom [expr {$row(top) + 3.0}]
+    set edge [expr {$left - 2.0}]
+    # Tracks go out from the row in the order of the groups given, busiest net
+    # first within a group. A "*" group stands for every net not named.
+    set named [concat {*}[lsearch -all -inline -not -exact $order *]]
+    foreach band {lower upper} {
+        set counts {}
+        foreach entry $row($band) {
+            dict incr counts [lindex $entry 0]
+        }
+        set busiest [dict keys [lsort -stride 2 -index 1 -integer -decreasing $counts]]
+        set nets($band) {}
+        foreach group $order {
+            foreach net $busiest {
+                if {($group eq "*" && $net ni $named) || $net in $group} {
+                    lappend nets($band) $net
+                }
+            }
+        }
+    }
+
+    # a 2 um pitch keeps the coupling between long neighbours to a few fF
+    set index 0
+    foreach net $nets(lower) {
+        set track(lower,$net) [expr {$lower_top - 2.0 * $index}]
+        incr index
+    }
+    set lowest [expr {$lower_top - 2.0 * $index}]
+    set index 0
+    foreach net $nets(upper) {
+        set track(upper,$net) [expr {$upper_bottom + 2.0 * $index}]
+        incr index
+    }
+    set highest [expr {$upper_bottom + 2.0 * $index}]
+
+    # drops and rises
+    foreach band {lower upper} {
+        foreach entry $row($band) {
+            lassign $entry net x y
+            set level $track($band,$net)
+            wire metal3 0.3 $x $y $x $level
+            via $x $level 3 4 0.3
+            lappend span($band,$net) $x
+        }
+    }
+
+    # links at the junction nearest each net's pins
+    foreach net $nets(lower) {
+        if {$net ni $nets(upper)} {
+            continue
+        }
+        set xs [concat $span(lower,$net) $span(upper,$net)]
+        set centre [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        set best -1
+        for {set index 0} {$index < [llength $row(junctions)]} {incr index} {
+            lassign [lindex $row(junctions) $index] start slots
+            if {![info exists used($index)]} {
+                set used($index) 0
+            }
+            if {$used($index) < $slots && ($best < 0 || abs($start - $centre) < abs($distance))} {
+                set best $index
+                set distance [expr {$start - $centre}]
+            }
+        }
+        if {$best < 0} {
+            error "no junction slot left for $net"
+        }
+        set link [expr {[lindex $row(junctions) $best 0] + 2.0 * $used($best)}]
+        incr used($best)
+        wire metal3 0.3 $link $track(lower,$net) $link $track(upper,$net)
+        via $link $track(lower,$net) 3 4 0.4
+        via $link $track(upper,$net) 3 4 0.4
+        lappend span(lower,$net) $link
+        lappend span(upper,$net) $link
+    }
+
+    # tracks, each port's out to the left edge
+    foreach band {lower upper} {
+        foreach net $nets($band) {
+            set xs $span($band,$net)
+            if {$net in $ports} {
+                lappend xs $edge
+            }
+            wire metal4 0.3 [tcl::mathfunc::min {*}$xs] $track($band,$net) \
+                [tcl::mathfunc::max {*}$xs] $track($band,$net)
+        }
+    }
+
+    # ring around the block, tied to VSS at the left end of its track
+    set ring_left [expr {$edge - 2.0}]
+    set ring_bottom [expr {$lowest - 2.0}]
+    set ring_right [expr {max($row(x), $right) + 2.0}]
+    set ring_top [expr {max($highest, $top) + 2.0}]
+    foreach {x1 y1 x2 y2} [list \
+            $ring_left $ring_bottom $ring_right $ring_bottom \
+            $ring_left $ring_top $ring_right $ring_top \
+            $ring_left $ring_bottom $ring_left $ring_top \
+            $ring_right $ring_bottom $ring_right $ring_top] {
+        wire psd 0.6 $x1 $y1 $x2 $y2
+        wire psc 0.3 $x1 $y1 $x2 $y2
+    }
+    set vss $track(lower,VSS)
+    wire metal4 0.5 $ring_left $vss $edge $vss
+    via $ring_left $vss 1 4 0.45
+
+    # port labels
+    foreach net $ports {
+        if {[info exists track(lower,$net)]} {
+            port_label $net metal4 $edge $track(lower,$net) 0.5
+        } else {
+            port_label $net metal4 $edge $track(upper,$net) 0.5
+        }
+    }
+}
+
+proc block {name body} {
+    global out pins current
+    array unset pins
+    row_start
+    set current $name
+    load $name
+    uplevel #0 $body
+    select top cell
+    gds write $out/$name.gds
+    puts "wrote $out/$name.gds"
+}
+
+# DIVIDER
+# Columns from left: dummy, R2, R1, R3, R4, dummy, so R1 sits between its lower units.
+block cinreg_divider {
+    place RDIV rhigh 0 0 w 0.5 l 246 nx 6 guard 1 bar 0
+    set top [y RDIV R1_0]
+    set bottom [y RDIV R2_0]
+    for {set column 0} {$column < 6} {incr column} {
+        set column_x($column) [x RDIV R1_$column]
+    }
+    set ring_left [expr {$column_x(0) - 1.0}]
+    set ring_right [expr {$column_x(5) + 1.0}]
+
+    # dummies to the ring
+    foreach column {0 5} edge [list $ring_left $ring_right] {
+        wire metal1 0.3 $column_x($column) $top $edge $top
+        wire metal1 0.3 $column_x($column) $bottom $edge $bottom
+    }
+
+    # chain, with Metal2 area on the terminals left alone
+    foreach column {0 0 5} end [list $top $bottom $bottom] {
+        rect metal2 [expr {$column_x($column) - 0.2}] [expr {$end - 0.25}] \
+            [expr {$column_x($column) + 0.2}] [expr {$end + 0.25}]
+    }
+    wire metal2 0.4 $column_x(1) $bottom $column_x(2) $bottom
+    wire metal2 0.4 $column_x(3) $bottom $column_x(4) $bottom
+    wire metal2 0.4 $column_x(4) $top $column_x(5) $top
+    via $column_x(1) $top 2 3 0.4
+    via $column_x(3) $top 2 3 0.4
+    wire metal3 0.4 $column_x(1) $top $column_x(3) $top
+
+    # feed-forward capacitor below the ring
+    set cap_left [expr {$column_x(2) + 4}]
+    set cap_top [expr {[y RDIV B] - 4}]
+    place CFF cap_cmim $cap_left [expr {$cap_top - 21.2}] w 20 l 20
+    lassign [pin CFF C1] plate_x plate_y
+
+    # VSNS up out of R1, over the array on Metal4 and onto the top plate
+    set jog [expr {$top + 2.5}]
+    wire metal2 0.4 $column_x(2) $top $column_x(2) $jog
+    via $column_x(2) $jog 2 4
+    wire metal4 0.6 $column_x(2) $jog $column_x(2) $plate_y
+    via $column_x(2) $plate_y 4 6
+    wire metal6 2.0 $column_x(2) $plate_y $plate_x $plate_y
+
+    # FB down from R1 and R2 onto the bottom plate
+    set feed_y [expr {$plate_y - 7.5}]
+    wire metal2 0.4 $column_x(1) $bottom $column_x(1) $feed_y
+    via $column_x(1) $feed_y 2 5
+    wire metal5 0.8 $column_x(1) $feed_y [expr {$cap_left + 1.0}] $feed_y
+
+    # ports
+    port_label VSNS metal4 $column_x(2) $jog
+    port_label FB metal2 $column_x(1) [expr {$bottom - 1.5}] 0.4
+    port_label VSS metal1 [x RDIV B] [y RDIV B] 0.3
+}
+
+# BIAS
+# Logic and the weak detector nodes sit together between the NMOS mirror and the
+# PMOS mirrors, to keep the wiring on the 20 nA nodes short.
+block cinreg_bias {
+    # One centroid: R1 and R3 at the centre, MDIODE and MGM beside them and MREPGM
+    # outside, so that no drop of the switched replica crosses the rtop track.
+    set core {
+        {MDIODE nbias nbias VSS 3}
+        {MGM coredrain nbias rtop 24}
+        {MREPGM repdrain nbias reptop 48}
+    }
+    group_start
+    mirror nmos 1 2 $core [concat [lrepeat 24 MREPGM] [lrepeat 12 MGM] MDIODE]
+
+    # R1 in two units about R3 (half of R1), dummies at the ends
+    resistors RCORE 182.5 5
+    strap RCORE R1 0 1
+    strap RCORE R1 2 3
+    strap RCORE R2 3 4
+    tap RCORE 0 VSS
+    tap RCORE 1 reptop
+    tap RCORE 2 rtop
+
+    mirror nmos 1 2 $core [concat MDIODE MDIODE [lrepeat 12 MGM] [lrepeat 24 MREPGM]]
+    mos MHIGHLOAD nmos highfeed nbias VSS 1 2
+    mos MHIGHOFF nmos high ramp highfeed 0.15 0.13
+    mos MHIGHCLEAR nmos high enb VSS 0.15 0.13
+    mos MLOWIN nmos low ramp VSS 1 0.13
+    mos MCDOWN1 nmos delayedb low cellbottom 0.3 0.13
+    mos MCDOWN2 nmos cellbottom high VSS 0.3 0.13
+    mos MCINVN nmos delayed delayedb VSS 0.15 0.13
+    mos MCKEEPN nmos delayedb delayed VSS 0.15 6
+    mos MHIBDELAYN nmos HIB delayed hibstack1 0.6 0.13
+    mos MHIBHIGHN nmos hibstack1 high hibstack2 0.6 0.13
+    mos MHIBKICKN nmos hibstack2 kick hibstack3 0.6 0.13
+    mos MHIBENN nmos hibstack3 enable VSS 0.6 0.13
+    mos MHIN nmos HI HIB VSS 0.3 0.13
+    mos MKICKRESET nmos kick enb VSS 0.15 0.13
+    mos MREPON nmos phigh high repdrain 0.6 0.13
+    mos MCOREON nmos pbias enable coredrain 0.3 0.13
+    mos MCOREOFFN nmos nbias enb VSS 0.3 0.13
+    mos MENINVN nmos enb EN VSS 0.15 0.13
+    mos MENBUFN nmos enable enb VSS 0.15 0.13
+    mos MREQRANGEN nmos requestb RANGE requeststack 0.3 0.5
+    mos MREQENN nmos requeststack enable VSS 0.3 0.5
+    group_end nmos
+
+    junction
+    mim C1 kick VSS 4 4
+
+    group_start
+    mos MREQEN pmos requestb enable VIN 0.3 0.5
+    mos MREQRANGE pmos requestb RANGE VIN 0.3 0.5
+    mos MENBUF pmos enable enb VIN 0.3 0.5
+    mos MENINV pmos enb EN VIN 0.3 0.5
+    mos MCOREOFFP pmos pbias enable VIN 0.3 0.5
+    mos MKICKON pmos kickfeed enb VIN 0.3 0.5
+    mos MKICK pmos nbias kick kickfeed 0.15 4
+    mos MHI pmos HI HIB VIN 0.6 0.13
+    mos MHIBEN pmos HIB enable VIN 0.3 0.13
+    mos MHIBKICK pmos HIB kick VIN 0.3 0.13
+    mos MHIBHIGH pmos HIB high VIN 0.3 0.13
+    mos MHIBDELAY pmos HIB delayed VIN 0.3 0.13
+    mos MCKEEP pmos delayedb delayed VIN 0.15 6
+    mos MCINV pmos delayed delayedb VIN 0.3 0.13
+    mos MCUP2 pmos delayedb high celltop 0.6 0.13
+    mos MCUP1 pmos celltop low VIN 0.6 0.13
+    mos MLOWOFF pmos low ramp lowfeed 0.3 0.5
+    mos MLOWLOAD pmos lowfeed pbias VIN 0.5 2
+    mos MHIGHIN pmos high ramp VIN 1 0.5
+    mos MRAMPHOLD pmos ramp kick VIN 0.3 0.5
+    mos MRAMPOFF pmos ramp enable VIN 0.3 0.5
+    mos MGATEOFF pmos phigh enable VIN 0.3 0.13
+    mos MRELEASEON pmos phigh high releasefeed 0.3 0.13
+    mos MRELEASE pmos releasefeed pbias VIN 0.5 2
+
+    # MREPLICA together at the centre keeps the slow phigh node short
+    mirror pmos 0.5 2 {
+        {MPDIODE pbias pbias VIN 3}
+        {MMIRROR nbias pbias VIN 3}
+        {MKICKSENSE kick pbias VIN 2}
+        {MAMP IAMP pbias VIN 5}
+    }
+    set outputs [spread {{MAMPHIGH 45} {MPASS 25}}]
+    mirror pmos 0.5 2 {
+        {MREPLICA phigh phigh VIN 6}
+        {MAMPHIGH IAMP phighslow VIN 45}
+        {MPASS IPASS phighslow VIN 25}
+    } [concat [lrange $outputs 0 34] [lrepeat 6 MREPLICA] [lrange $outputs 35 end]]
+    group_end pmos
+    junction
+
+    # R2 and RHIGHGATE in four units each
+    resistors RSLOW 180 10
+    foreach {from to} {1 2 3 4 5 6 7 8} {
+        strap RSLOW R1 $from $to
+    }
+    strap RSLOW R2 2 3
+    strap RSLOW R2 6 7
+    tap RSLOW 0 VSS
+    tap RSLOW 1 requestb
+    tap RSLOW 4 ramp
+    tap RSLOW 5 phigh
+    tap RSLOW 8 phighslow
+
+    mim CHIGHGATE VIN phighslow 18 18
+    mim C2A VIN ramp 22.35 22.35
+    mim C2B VIN ramp 22.35 22.35
+
+    # the core's nodes nearest the row, the outputs between the rails, and every
+    # node that moves with RANGE or EN beyond them
+    tracks {VIN VSS EN RANGE HI HIB IAMP IPASS} \
+        {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IPASS} VSS *}
+}
+
+# CORE
+# Blocks side by side for now. The amplifier and the pass stage join as blocks of
+# their own above, and the core's wiring and port labels come with them.
+load cinreg_core
+set x 0.0
+foreach cell {cinreg_bias cinreg_divider} {
+    box values ${x}um 0um ${x}um 0um
+    getcell $cell
+    set x [expr {[lindex [select bbox] 2] + 20.0}]
+    select clear
+}
+select top cell
+gds write $out/cinreg_core.gds
+
+quit -noprompt
