@@ -138,3 +138,68 @@ Measurement faults
 - The loop-gain script failed on a correct sweep far above the last unity
   crossing, where the loop gain is rounding noise and its phase jumps. The
   phase is now followed only up to just past the last crossing.
+
+Figures judged on a loop with no gain
+-------------------------------------
+
+- Symptom: at ss_85c_1v05 and ff_85c_1v32 with a 1.05 V supply the phase
+  margins and the load-step settling passed while VOUT sat at 0.65 to
+  0.72 V.
+- Cause: the benches judged every run. The amplifier's output stage was in
+  triode there, so the loop had no gain, and settling was counted to a
+  final value out of regulation.
+- Fix: every dynamic bench now writes VOUT, FOLDR, GATE and SINKR before
+  its event (at the end of the run for ``enable`` and ``regulate``), and
+  ``meas/guard.tcl`` prints a figure only when VOUT lies in the band and
+  GATE lies at least 30 mV inside the output branch's saturated swing.
+
+Range-switch figure mixed with a supply step
+--------------------------------------------
+
+- Symptom: ``range_switch`` judged the RANGE fall at 100 us over a window
+  that held the 120 to 130 us supply move.
+- Cause: the supply move was placed between transitions without a clear
+  window.
+- Fix: the supply now moves from 105 to 115 us, and each edge is judged over
+  the 40 us after it with no other event inside.
+
+Ripple row blind near the handover pole
+---------------------------------------
+
+- Symptom: a sustained 300 kHz ring of 3 mV read 0.42 mV.
+- Cause: the ripple measure took off a 1 us moving average over the last
+  5 us of each hold, which removes most of anything under 1 MHz.
+- Fix: a 20 us average over the last 40 us of each hold (holds lengthened
+  to 60 us). A tcltest case holds the 300 kHz ring.
+
+Layout script faults
+--------------------
+
+- The kit's generators stopped with "wrong # args", because a script
+  procedure named ``units`` hid Magic's own command. It was renamed.
+- The bias was drawn into the divider's cell, because ``cellname list
+  self`` stops naming the edit cell after a generated cell is loaded. The
+  script now keeps track of the current cell itself.
+- Identical generator calls reuse one cell. The script caches the first and
+  places the rest with ``getcell``.
+- DRC: lone Metal2 pads on unused rhigh ends (M2.d), TopMetal1 enclosure of
+  TopVia1 (TV1.d), NWell enclosure of the ntap strip (NW.e), the unused
+  bottom gate contact of 0.15 um devices (M1.d), the generator's top gate
+  contact too close to the strip on long narrow devices (M1.b), and
+  Metal3 drops from strips 0.5 um apart (M3.b, V2.b). Each was mended in
+  the script. Sideways jogs added for the last one shorted neighbours at
+  1 um gaps, so devices now stand 2 um apart.
+- Track grouping did nothing, because ``lsearch -not`` without ``-exact``
+  matched every element.
+
+Bias coupling after drawing
+---------------------------
+
+- Symptom: ``range_switch`` read 49.8 mV at tt on the extracted bias, 26.5 mV
+  on the schematic.
+- Cause: coupling from switching nets into the constant-gm core's
+  high-impedance nodes (rtop, coredrain, nbias, pbias). On the schematic,
+  36 fF from repdrain to rtop alone gives 72 mV.
+- Fix: R1 and R3 at the centre of the nbias mirror, the core's tracks
+  nearest the row with the supply tracks between them and the switching
+  nets. The extracted figure is 23.1 mV.
