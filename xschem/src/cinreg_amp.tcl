@@ -8,7 +8,7 @@ note "Sources and sinks have a high-range section of nine units that the range s
 # INPUT PAIR
 nmos M1 FOLDL FB TAIL VSS 8u 2u 2 "16 um2 a side, weak inversion"
 nmos M2 FOLDR VREF TAIL VSS 8u 2u 2 "matches M1"
-nmos MTAIL TAIL IBIAS VSS VSS 2u 4u 1 "IBIAS/2, sets fu with Cb"
+nmos MTAIL TAIL NBIAS VSS VSS 2u 4u 1 "IBIAS/2, sets fu with Cb"
 
 # FOLDED SOURCES
 pmos M3 FOLDL BIASP VIN VIN 12.5u 10u 1 "125 um2, pair half plus a branch of four times it"
@@ -23,9 +23,9 @@ pmos M6 GATE CASR FOLDR VIN 8u 0.5u 2 "matches M5"
 
 # BOOSTER
 pmos MLEVEL LEVEL LEVEL FOLDR VIN 32u 0.25u 8 "low density, shifts FOLDR down to the booster gate"
-nmos MLEVELSINK LEVEL IBIAS VSS VSS 0.25u 4u 1 "IBIAS/16, same length as MBN"
+nmos MLEVELSINK LEVEL NBIAS VSS VSS 0.25u 4u 1 "IBIAS/16, same length as MBN"
 pmos MBOOST BOOST LEVEL VIN VIN 3u 0.25u 1 "density 430 times MLEVEL"
-nmos MBOOSTLOAD BOOST IBIAS VSS VSS 10u 4u 1 "2.5 x IBIAS, same length as MBN"
+nmos MBOOSTLOAD BOOST NBIAS VSS VSS 10u 4u 1 "2.5 x IBIAS, same length as MBN"
 
 # BOOSTER COMPENSATION
 # Above the zero of RZERO and CZERO the booster's gain falls to about 2, so
@@ -57,7 +57,16 @@ nmos MCASBASEH CASBASE CASBASEH VSS VSS 9u 20u 9 "high-range section"
 nmos MBN IBIAS IBIAS VSS VSS 4u 4u 1 "IBIAS diode"
 nmos MBN2 BIASP IBIAS VSS VSS 1u 4u 1 "IBIAS/4 into MBP"
 pmos MBP BIASP BIASP VIN VIN 2.5u 10u 1 "M3 at five times its current"
-pmos MBPH BIASP BIASPH VIN VIN 22.5u 10u 9 "high-range section"
+pmos MBPH DIODEH BIASPH VIN VIN 22.5u 10u 9 "high-range section"
+pmos MDIODESW DIODEH HIB BIASP VIN 1u 0.13u 1 "cuts MBPH at once when HI falls"
+
+# TAIL BIAS
+# The tail, the level sink and the booster load are mirrored from the source
+# line with its sections, so the pair never draws more than the sources give
+# while a range change moves the lines.
+pmos MBPT NBIAS BIASP VIN VIN 5u 10u 1 "IBIAS/2, twice MBP"
+pmos MBPTH NBIAS BIASPH VIN VIN 45u 10u 9 "high-range section"
+nmos MBNT NBIAS NBIAS VSS VSS 2u 4u 1 "matches MTAIL"
 
 # TOP OF THE SWING
 # TOP is a replica of the fold nodes for the leakage-tracking sink.
@@ -66,18 +75,29 @@ pmos MTOPSRCH TOP BIASPH VIN VIN 11.25u 10u 9 "high-range section"
 pmos MTOP VSS CASR TOP VIN 1u 0.5u 1 "an eighth of M5 at an eighth of its current"
 
 # RANGE SWITCHES
-# The switch gates settle through RC, so the sections fade in and out over a
-# few microseconds along with the bias current.
+# Each section's gate line hangs on RJOIN from a node that the switches take
+# to the main line in the high range and to the rail in the low range. The
+# sections then fade in and out together over microseconds, and the charge
+# of their gates takes at most about a third of a line's diode current.
+# A bare switch moves that charge at once and stops every source or sink on
+# the line for microseconds. The join waits for SLOWHIB, by when the bias
+# current has risen, and the cut follows HI at once. The hold-off switches
+# are weak, because they and the join overlap for a few ns when HI falls.
 rhigh RSLOWHIB HIB SLOWHIB 0.5u 1400u "4.4 MOhm"
 cmim CSLOWHIB VIN SLOWHIB 36u 36u "2 pF to VIN, low range at power-up"
 rhigh RSLOWHI HI SLOWHI 0.5u 1400u "4.4 MOhm"
 cmim CSLOWHI SLOWHI VSS 36u 36u "2 pF to VSS, low range at power-up"
-pmos MSWP BIASPH SLOWHIB BIASP VIN 2u 0.13u 1 "joins the source sections"
-pmos MOFFP BIASPH SLOWHI VIN VIN 0.5u 0.13u 1 "source sections off"
-nmos MSWN SINKLH SLOWHI SINKL VSS 2u 0.13u 1 "joins the sink sections"
-nmos MOFFN SINKLH SLOWHIB VSS VSS 0.5u 0.13u 1 "sink sections off"
-nmos MSWC CASBASEH SLOWHI CASBASE VSS 2u 0.13u 1 "joins the bias sections"
-nmos MOFFC CASBASEH SLOWHIB VSS VSS 0.5u 0.13u 1 "bias sections off"
+pmos MCUTP SLOWHIB HI VIN VIN 2u 0.13u 1 "2 pF in about 10 ns"
+nmos MCUTN SLOWHI HIB VSS VSS 1u 0.13u 1 "2 pF in about 10 ns"
+pmos MSWP JOINP SLOWHIB BIASP VIN 1u 0.13u 1 "joins the source sections"
+pmos MOFFP JOINP HI VIN VIN 0.3u 1u 1 "source sections off"
+rhigh RJOINP JOINP BIASPH 0.5u 1000u "3.1 MOhm, 13 pF of section gates"
+nmos MSWN JOINN SLOWHI SINKL VSS 1u 0.13u 1 "joins the sink sections"
+nmos MOFFN JOINN HIB VSS VSS 0.3u 1u 1 "sink sections off"
+rhigh RJOINN JOINN SINKLH 0.5u 500u "1.6 MOhm, 6 pF of section gates, fades out ahead of the sources"
+nmos MSWC JOINC SLOWHI CASBASE VSS 1u 0.13u 1 "joins the bias sections"
+nmos MOFFC JOINC HIB VSS VSS 0.3u 1u 1 "bias sections off"
+rhigh RJOINC JOINC CASBASEH 0.5u 500u "1.6 MOhm, as RJOINN"
 
 # COMPENSATION
 cmim CB1 VSNS FOLDR 13.6u 13.6u "Cb 0.28 pF, VSNS to fold node"
