@@ -203,3 +203,39 @@ Bias coupling after drawing
 - Fix: R1 and R3 at the centre of the nbias mirror, the core's tracks
   nearest the row with the supply tracks between them and the switching
   nets. The extracted figure is 23.1 mV.
+
+Amplifier collapse on a range change
+------------------------------------
+
+The range-switched sections of the revised amplifier failed
+``range_switch`` in four ways before the present scheme held it at tt
+(25.2 to 37.7 mV).
+
+- Symptom: VOUT moved 199 to 733 mV on every RANGE edge, and the low
+  range ran into a second state with FOLDL at 0.47 V.
+- Cause: each section's gate line was joined to its main line by one
+  switch and held at the rail by another, both on the same RC-slowed
+  gate. While that gate passed mid-supply both conducted and shorted the
+  diode that sets the line, which at the low range's 25 nA stopped every
+  source.
+- Fix tried first: switches in the sections' drains with their gates on
+  the main lines. The main lines then carried 10 times their gate
+  capacitance at the low range's current, so BIASP took some 50 us to
+  move after a change and the tail outran the sources (220 to 1157 mV).
+- Second cause: with break-before-make switching, joining a line held at
+  the rail dumps the charge of 13 pF of section gates onto a line that a
+  25 to 250 nA diode holds. BIASP rose to 1.02 V and the fold nodes
+  collapsed (151 to 946 mV).
+- Fix: every section line hangs on a 3.1 MOhm (sinks 1.6 MOhm) resistor
+  from a node that is switched to the main line or to the rail, so the
+  charge flows at a fraction of the diode current and the sections fade
+  in and out over microseconds. The join waits for the RC-slowed gate,
+  by when the high-range bias has risen, and the cut follows HI at once.
+- Third cause: while the sections faded out, the tail and the booster's
+  bias still came from IBIAS, which falls within 1 us, and MBPH, the
+  fading diode section, gave BIASP more current than MBN2 sank, so BIASP
+  went to VIN and the amplifier ran on the fading sections alone (VOUT
+  drifted 44 mV).
+- Fix: the tail, the level sink and the booster load are mirrored from the
+  source line with its sections (MBPT, MBPTH, MBNT), so the pair never
+  draws more than the sources give, and MBPH is cut at its drain at once.
