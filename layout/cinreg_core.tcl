@@ -502,6 +502,201 @@ proc block {name body} {
     puts "wrote $out/$name.gds"
 }
 
+# POWER DEVICES
+# MPL in two halves about MPS, with MSENSE as the two middle fingers of MPS and
+# MCTRL between MPS and the right half, every strip centred on one line. The VIN
+# strap runs over the upper half of the strips and the VOUT strap over the lower
+# half, each on Metal3 to TopMetal1. Sources (even strips) and drains (odd strips)
+# reach their strap through Via2 on the strip itself. Gate lines run above the
+# row, the sense and replica drains below it, all out to the left edge.
+
+# The generator's strip pitch, 0.51 um at L = 0.13 um.
+set power(large) {w 10 l 0.13 nf 40}
+set power(small) {w 2 l 0.13 nf 22}
+set power(replica) {w 1.5 l 0.13 nf 1}
+set power(reach) 4.6          ;# strap half height over the strips, from the centre line
+set power(options) {conn_gates 1 viagate 0 botc 0}
+
+# Generator cell placed with its strip centres on the line y.
+proc place_centred {name device x y args} {
+    global pins
+    place $name $device $x 0 {*}$args
+    set first [lindex [lsort [array names pins $name.D*]] 0]
+    set shift [snap [expr {$y - [lindex $pins($first) 1]}]]
+    select cell $name
+    if {$shift > 0} {
+        move n ${shift}um
+    } elseif {$shift < 0} {
+        move s [expr {-$shift}]um
+    }
+    select clear
+    foreach key [array names pins $name.*] {
+        set moved {}
+        foreach {px py} $pins($key) {
+            lappend moved $px [snap [expr {$py + $shift}]]
+        }
+        set pins($key) $moved
+    }
+}
+
+# Centres of the source and drain strips, left to right.
+proc strips {name nf} {
+    if {$nf == 1} {
+        set first [x $name D]
+        set pitch [expr {[x $name S] - $first}]
+    } else {
+        set first [x $name D0]
+        set pitch [expr {[x $name S1] - $first}]
+    }
+    set xs {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend xs [snap [expr {$first + $index * $pitch}]]
+    }
+    return $xs
+}
+
+# Strip onto the VIN strap (side 1) or the VOUT strap (side -1). Short strips are
+# carried on Metal2 to the far edge of their strap.
+proc strap_drop {x y side} {
+    global power
+    set near [expr {$y + $side * 0.6}]
+    set far [expr {$y + $side * ($power(reach) - 0.1)}]
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + $side * $power(reach)}]
+    rect via2 [expr {$x - 0.15}] $near [expr {$x + 0.15}] $far
+}
+
+# Strip down on Metal2 to a line below the row.
+proc strip_line {x y level} {
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $level
+    via $x $level 2 3 0.3
+}
+
+# Gate bar out sideways on Metal1 to x, then up on Metal2 to its line.
+proc gate_line {name x level} {
+    lassign [pin $name G] gate_x gate_y
+    wire metal1 0.16 $gate_x $gate_y $x $gate_y
+    via $x $gate_y 1 2 0.3
+    wire metal2 0.3 $x $gate_y $x $level
+    via $x $level 2 3 0.3
+}
+
+# Strap on Metal3 to Metal5, and on TopMetal1 set back from the middle so that
+# the two straps clear TM1.b.
+proc power_strap {left right y side} {
+    global power
+    set inner [expr {$y + $side * 0.4}]
+    set outer [expr {$y + $side * ($power(reach) + 0.2)}]
+    set top_inner [expr {$y + $side * 1.0}]
+    foreach layer {metal3 metal4 metal5} {
+        rect $layer $left $inner $right $outer
+    }
+    rect metal6 $left $top_inner $right $outer
+    set low [expr {min($inner, $outer) + 0.1}]
+    set high [expr {max($inner, $outer) - 0.1}]
+    rect via3 [expr {$left + 0.1}] $low [expr {$right - 0.1}] $high
+    rect via4 [expr {$left + 0.1}] $low [expr {$right - 0.1}] $high
+    # Magic keeps TopVia1 only 0.1 um inside its area, so the area stands 0.35 um
+    # inside TopMetal1 (TV1.d).
+    rect via5 [expr {$left + 0.45}] [expr {min($top_inner, $outer) + 0.45}] \
+        [expr {$right - 0.45}] [expr {max($top_inner, $outer) - 0.45}]
+}
+
+# Draws the section with its centre line at y and its left edge at x, and returns
+# the positions of its ports as a dict.
+proc power_section {x y} {
+    global power
+    set options $power(options)
+    set gap 2.0
+    set levels [dict create LARGEGATE 6.5 GATE 7.5 CONTROL 8.5 SENSE -6.5 CTRLDRAIN -7.5]
+    dict for {net level} $levels {
+        dict set levels $net [expr {$y + $level}]
+    }
+
+    # row
+    set start [expr {$x + 4.5}]
+    place_centred MPLA sg13_lv_pmos $start $y {*}$power(large) {*}$options
+    set left [lindex [bbox MPLA] 0]
+    set gate_a [expr {[lindex [bbox MPLA] 2] + $gap / 2}]
+    place_centred MPS sg13_lv_pmos [expr {$gate_a + $gap / 2}] $y {*}$power(small) {*}$options
+    set gate_b [expr {[lindex [bbox MPS] 2] + $gap / 2}]
+    place_centred MCTRL sg13_lv_pmos [expr {$gate_b + $gap / 2}] $y {*}$power(replica) {*}$options
+    place_centred MPLB sg13_lv_pmos [expr {[lindex [bbox MCTRL] 2] + $gap}] $y {*}$power(large) {*}$options
+    set right [lindex [bbox MPLB] 2]
+
+    # sources and drains
+    set nf [dict get $power(large) nf]
+    foreach name {MPLA MPLB} {
+        set index 0
+        foreach strip [strips $name $nf] {
+            strap_drop $strip $y [expr {$index % 2 ? -1 : 1}]
+            incr index
+        }
+    }
+    set nf [dict get $power(small) nf]
+    set index 0
+    foreach strip [strips MPS $nf] {
+        if {$index == $nf / 2} {
+            # the two middle fingers are MSENSE
+            strip_line $strip $y [dict get $levels SENSE]
+        } else {
+            strap_drop $strip $y [expr {$index % 2 ? -1 : 1}]
+        }
+        incr index
+    }
+    lassign [strips MCTRL 1] drain source
+    strip_line $drain $y [dict get $levels CTRLDRAIN]
+    strap_drop $source $y 1
+
+    # gates
+    set exit_a [expr {$left - 1.0}]
+    set exit_b [expr {$right + 1.0}]
+    gate_line MPLA $exit_a [dict get $levels LARGEGATE]
+    gate_line MPLB $exit_b [dict get $levels LARGEGATE]
+    gate_line MPS $gate_a [dict get $levels GATE]
+    gate_line MCTRL $gate_b [dict get $levels CONTROL]
+
+    # n-well ties, a ring joined to the VIN strap at both sides
+    set ring_left [expr {$left - 2.5}]
+    set ring_right [expr {$right + 2.5}]
+    set ring_bottom [expr {$y - 9.0}]
+    set ring_top [expr {$y + 10.0}]
+    rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
+        [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
+    foreach {x1 y1 x2 y2} [list \
+            $ring_left $ring_bottom $ring_right $ring_bottom \
+            $ring_left $ring_top $ring_right $ring_top \
+            $ring_left $ring_bottom $ring_left $ring_top \
+            $ring_right $ring_bottom $ring_right $ring_top] {
+        wire nsd 0.6 $x1 $y1 $x2 $y2
+        wire nsc 0.3 $x1 $y1 $x2 $y2
+    }
+    foreach side [list $ring_left $ring_right] {
+        foreach level {via1 via2} {
+            rect $level [expr {$side - 0.15}] [expr {$y + 0.6}] [expr {$side + 0.15}] [expr {$y + $power(reach)}]
+        }
+    }
+
+    # straps and lines out to the left edge
+    set edge [expr {$x}]
+    power_strap $edge [expr {$ring_right + 0.5}] $y 1
+    power_strap $edge [expr {$ring_right + 0.5}] $y -1
+    wire metal3 0.3 $edge [dict get $levels LARGEGATE] $exit_b [dict get $levels LARGEGATE]
+    wire metal3 0.3 $edge [dict get $levels GATE] $gate_a [dict get $levels GATE]
+    wire metal3 0.3 $edge [dict get $levels CONTROL] $gate_b [dict get $levels CONTROL]
+    wire metal3 0.3 $edge [dict get $levels SENSE] [lindex [strips MPS $nf] [expr {$nf / 2}]] [dict get $levels SENSE]
+    wire metal3 0.3 $edge [dict get $levels CTRLDRAIN] $drain [dict get $levels CTRLDRAIN]
+
+    set ports [dict create \
+        VIN [list $edge [expr {$y + 0.4}] [expr {$y + $power(reach) + 0.2}]] \
+        VOUT [list $edge [expr {$y - $power(reach) - 0.2}] [expr {$y - 0.4}]]]
+    dict for {net level} $levels {
+        dict set ports $net [list $edge $level $level]
+    }
+    dict set ports extent [list [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
+        [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]]
+    return $ports
+}
+
 # DIVIDER
 # Columns from left: dummy, R2, R1, R3, R4, dummy, so R1 sits between its lower units.
 block cinreg_divider {
@@ -671,6 +866,25 @@ block cinreg_bias {
     # node that moves with RANGE or EN beyond them
     tracks {VIN VSS EN RANGE HI HIB IAMP IPASS} \
         {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IPASS} VSS *}
+}
+
+# POWER DEVICES ON THEIR OWN
+# The pass stage draws the same section. Drawn alone, it is checked against a
+# netlist of the four devices.
+block cinreg_power {
+    set ports [power_section 0 0]
+    foreach net {VIN VOUT} {
+        lassign [dict get $ports $net] edge low high
+        box values ${edge}um ${low}um [expr {$edge + 1.0}]um ${high}um
+        label $net c metal4
+        select area label
+        port make
+        select clear
+    }
+    foreach net {LARGEGATE GATE CONTROL SENSE CTRLDRAIN} {
+        lassign [dict get $ports $net] edge level
+        port_label $net metal3 [expr {$edge + 0.25}] $level 0.5
+    }
 }
 
 # CORE
