@@ -136,14 +136,16 @@ proc advance {name {gap 1.0} {tall 0}} {
     grow_extent $left $bottom $right $top
 }
 
-proc drop {net x y} {
+# A drop or rise is a Metal3 line, or with layer metal5 a Metal5 line for a strap
+# that already fills Metal3 and Metal4.
+proc drop {net x y {layer metal3}} {
     global row
-    lappend row(lower) [list $net $x $y]
+    lappend row(lower) [list $net $x $y $layer]
 }
 
-proc rise {net x y} {
+proc rise {net x y {layer metal3}} {
     global row
-    lappend row(upper) [list $net $x $y]
+    lappend row(upper) [list $net $x $y $layer]
 }
 
 # Drain, gate and source nets. The bulk is the row's tie strip. Drain and source leave
@@ -166,9 +168,27 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
         set pins($name.G) [list $middle $contact]
         set top [expr {max($top, $contact + 0.15)}]
     }
-    foreach key [array names pins $name.*] {
-        set port [lindex [split $key .] end]
-        lassign $pins($key) x y
+    # The generator labels the strips of a multi-finger device ambiguously, so they
+    # are counted from the first two at its pitch, drains on the even ones.
+    set ports {}
+    if {$nf > 1} {
+        lassign [pin $name D0] first y
+        set pitch [expr {[x $name S1] - $first}]
+        if {$pitch < 0.85} {
+            error "$name: strips [format %.2f $pitch] um apart leave no room for the sideways exits; draw single fingers"
+        }
+        for {set index 0} {$index <= $nf} {incr index} {
+            lappend ports [expr {$index % 2 ? "S$index" : "D$index"}] \
+                [list [snap [expr {$first + $index * $pitch}]] $y]
+        }
+        lappend ports G [pin $name G]
+    } else {
+        foreach key [array names pins $name.*] {
+            lappend ports [lindex [split $key .] end] $pins($key)
+        }
+    }
+    foreach {port spot} $ports {
+        lassign $spot x y
         switch -glob $port {
             D* - S* {
                 set net [expr {[string index $port 0] eq "D" ? $drain : $source}]
@@ -413,10 +433,15 @@ proc tracks {ports order} {
     # drops and rises
     foreach band {lower upper} {
         foreach entry $row($band) {
-            lassign $entry net x y
+            lassign $entry net x y layer
             set level $track($band,$net)
-            wire metal3 0.3 $x $y $x $level
-            via $x $level 3 4 0.3
+            if {$layer eq "metal5"} {
+                wire metal5 0.6 $x $y $x $level
+                via $x $level 4 5 0.4
+            } else {
+                wire metal3 0.3 $x $y $x $level
+                via $x $level 3 4 0.3
+            }
             lappend span($band,$net) $x
         }
     }
@@ -490,8 +515,12 @@ proc tracks {ports order} {
     }
 }
 
+# CINREG_ONLY="cinreg_pass ..." draws only the blocks named, and no core, while working.
 proc block {name body} {
-    global out pins current
+    global out pins current env
+    if {[info exists env(CINREG_ONLY)] && $name ni $env(CINREG_ONLY)} {
+        return
+    }
     array unset pins
     row_start
     set current $name
@@ -887,9 +916,135 @@ block cinreg_power {
     }
 }
 
+# The power section as the last member of a row, its centre line on the row's
+# strip line. Its gate and sense lines run on out to the left, each a little
+# further than the line outside it, and turn onto their tracks there. The VOUT
+# strap drops and the VIN strap rises on Metal5, over the Metal3 lines.
+proc power_in_row {} {
+    global row
+    set x [expr {$row(x) + 8.0}]
+    set ports [power_section $x 0.0]
+    set reach 6.0
+    foreach {net band} {LARGEGATE upper GATE upper CONTROL upper SENSE lower CTRLDRAIN lower} {
+        if {![info exists step($band)]} {
+            set step($band) 0
+        }
+        lassign [dict get $ports $net] edge level
+        set end [expr {$edge - $reach + 2.0 * $step($band)}]
+        wire metal3 0.3 $end $level $edge $level
+        if {$band eq "upper"} {
+            rise $net $end $level
+        } else {
+            drop $net $end $level
+        }
+        incr step($band)
+    }
+    lassign [dict get $ports VIN] edge low high
+    rise VIN [expr {$edge + 1.0}] [expr {($low + $high) / 2.0}] metal5
+    lassign [dict get $ports VOUT] edge low high
+    drop VOUT [expr {$edge + 1.0}] [expr {($low + $high) / 2.0}] metal5
+    lassign [dict get $ports extent] left bottom right top
+    set row(x) [expr {$right + 2.0}]
+    set row(top) [expr {max($row(top), $top)}]
+    set row(bottom) [expr {min($row(bottom), $bottom)}]
+    grow_extent $left $bottom $right $top
+    return $ports
+}
+
+# PASS STAGE
+# The IPASS mirror and the sense path at the left, the weak release logic and
+# the leakage sinks in the middle, the power section at the right end with the
+# devices that hold its gates beside it.
+block cinreg_pass {
+    group_start
+    # IPASS mirror: MTHRESH about the diode and the two single references
+    mirror nmos 1 2 {
+        {MIPASS IPASS IPASS VSS 1}
+        {MTHRESH EXCESS IPASS VSS 24}
+        {MSBIAS SENSECAS IPASS VSS 1}
+        {MSTARVEREF STARVED IPASS VSS 1}
+    } [concat [lrepeat 12 MTHRESH] MSBIAS MIPASS MSTARVEREF [lrepeat 12 MTHRESH]]
+    # excess mirror, common centroid, with its off copy MLEAKX on both sides
+    mirror nmos 4 0.3 {
+        {MEXCESS EXCESS EXCESS VSS 2}
+        {MEXOUT CONTROL EXCESS VSS 2}
+        {MLEAKX LEAKX VSS VSS 8}
+    } [concat [lrepeat 4 MLEAKX] MEXCESS MEXOUT MEXOUT MEXCESS [lrepeat 4 MLEAKX]]
+    mos MRELEASEN nmos RELEASE STARVED VSS 0.3 0.5
+    mos MRELEASEBN nmos RELEASEB RELEASE VSS 0.6 0.13
+    # sinks into VOUT
+    mos MLEAKD nmos LEAK LEAK VSS 1 1
+    mos MLEAKS nmos VOUT LEAK VSS 1 1 50
+    mos MLEAKTOPD nmos LEAKTOP LEAKTOP VSS 1 1
+    mos MLEAKTOPS nmos VOUT LEAKTOP VSS 1 1 30
+    mos MBLEED nmos VOUT BLEEDGATE VSS 1 2 40
+    group_end nmos
+    junction
+
+    # RSLOW in two units, RHISLOW in eight, RBLEED in four, each with its dummies
+    resistors RSLOWR 55 4
+    strap RSLOWR R1 1 2
+    tap RSLOWR 0 VSS
+    tap RSLOWR 1 CONTROL
+    tap RSLOWR 2 LARGEGATE
+    resistors RHISLOWR 90 10
+    foreach {from to} {1 2 3 4 5 6 7 8} {
+        strap RHISLOWR R1 $from $to
+    }
+    foreach {from to} {2 3 4 5 6 7} {
+        strap RHISLOWR R2 $from $to
+    }
+    tap RHISLOWR 0 VSS
+    tap RHISLOWR 1 HI
+    tap RHISLOWR 8 HISLOW
+    resistors RBLEEDR 75 6
+    foreach {from to} {1 2 3 4} {
+        strap RBLEEDR R1 $from $to
+    }
+    strap RBLEEDR R2 2 3
+    tap RBLEEDR 0 VSS
+    tap RBLEEDR 1 IPASS
+    tap RBLEEDR 4 BLEEDGATE
+    mim CHISLOW HISLOW VSS 18 18
+    mim CBLEED BLEEDGATE VSS 30 30
+    junction
+
+    group_start
+    for {set unit 0} {$unit < 5} {incr unit} {
+        mos MLEAKTOP_$unit pmos LEAKTOP TOP VIN 2 0.13
+    }
+    mos MLEAK pmos LEAK VIN VIN 10 0.13
+    mos MGOFF pmos GATE EN VIN 1 0.13
+    mos MSTARVE pmos STARVED GATE VIN 2 0.13
+    mos MSTARVEOFF pmos STARVED HISLOW VIN 0.3 0.13
+    mos MRELEASEP pmos RELEASE STARVED VIN 1 0.13
+    mos MRELEASEBP pmos RELEASEB RELEASE VIN 0.6 0.13
+    mos MOFFX pmos CONTROL RELEASEB VIN 0.3 1
+    mos MOFFL pmos LARGEGATE RELEASEB VIN 0.3 1
+    mos MLOFF pmos LARGEGATE HISLOW VIN 2 0.13
+    mos MSOFF pmos SENSECAS HISLOW VIN 1 0.13
+    mos MSREF pmos SENSECAS SENSECAS VSNS 0.5 0.13
+    mos MSCAS pmos EXCESS SENSECAS SENSE 4 0.13
+    mos MCCAS_0 pmos CONTROL SENSECAS CTRLDRAIN 4 0.13
+    mos MCCAS_1 pmos CONTROL SENSECAS CTRLDRAIN 4 0.13
+    mirror pmos 4 0.5 {
+        {MLEAKXDIODE LEAKX LEAKX VIN 1}
+        {MLEAKXOUT CONTROL LEAKX VIN 1}
+    }
+    group_end pmos
+    junction
+    power_in_row
+
+    tracks {VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP} \
+        {{IPASS EXCESS SENSECAS CONTROL} {SENSE CTRLDRAIN} VSS VIN *}
+}
+
 # CORE
 # Blocks side by side for now. The amplifier and the pass stage join as blocks of
 # their own above, and the core's wiring and port labels come with them.
+if {[info exists env(CINREG_ONLY)]} {
+    quit -noprompt
+}
 load cinreg_core
 set x 0.0
 foreach cell {cinreg_bias cinreg_divider} {
