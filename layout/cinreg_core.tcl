@@ -206,11 +206,9 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
             }
             G - G0 {
                 if {$bus ne ""} {
-                    # onto the mirror's own Metal2 gate line number $bus
-                    set stub [expr {$top + 0.6 * ($bus + 1)}]
-                    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $stub
-                    via $x $stub 1 2 0.3
-                    lappend row(bus,$gate) $x $stub
+                    # onto the mirror's own Metal2 gate line number $bus, drawn
+                    # by the mirror once it knows its tallest unit
+                    lappend row(stubs) [list $gate $x $y $top $bus]
                     continue
                 }
                 set stub [expr {$top + 0.6}]
@@ -224,19 +222,24 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
     advance $name 2.0
 }
 
+# A member's fingers: the last of {name fingers}, the fifth of a mirror's member.
+proc fingers {member} {
+    lindex $member [expr {[llength $member] >= 5 ? 4 : 1}]
+}
+
 # Names of the members, each as often as its fingers, spread evenly.
 proc spread {members} {
     set total 0
     foreach member $members {
         set count([lindex $member 0]) 0
-        incr total [lindex $member end]
+        incr total [fingers $member]
     }
     set order {}
     for {set slot 0} {$slot < $total} {incr slot} {
         set lag -1e9
         foreach member $members {
             set name [lindex $member 0]
-            set fingers [lindex $member end]
+            set fingers [fingers $member]
             set behind [expr {double($fingers) * ($slot + 1) / $total - $count($name)}]
             if {$count($name) < $fingers && $behind > $lag} {
                 set lag $behind
@@ -250,7 +253,8 @@ proc spread {members} {
 }
 
 # Single-finger units of several transistors, spread evenly or in the order
-# given, a dummy at each end. Each member is {name drain gate source fingers}.
+# given, a dummy at each end. Each member is {name drain gate source fingers},
+# with the unit's own width after the fingers where it differs from w.
 proc mirror {type w l members {order {}}} {
     global row
     set rail [expr {$type eq "nmos" ? "VSS" : "VIN"}]
@@ -273,21 +277,33 @@ proc mirror {type w l members {order {}}} {
     foreach net $gates {
         set row(bus,$net) {}
     }
+    set row(stubs) {}
     set first [lindex $members 0 0]
     mos ${first}_DUMMY[incr row(dummies)] $type $rail $rail $rail $w $l
     # Every other unit is turned about (its drain on the right), so that neighbours
     # face each other with the same net and their drops do not couple.
     set flip 0
     foreach name $order {
-        lassign [lsearch -inline -index 0 $members $name] name drain gate source
+        lassign [lsearch -inline -index 0 $members $name] name drain gate source fingers width
+        if {$width eq ""} {
+            set width $w
+        }
         if {$flip} {
             lassign [list $source $drain] drain source
         }
-        mos ${name}_$row(placed,$name) $type $drain $gate $source $w $l 1 [lsearch $gates $gate]
+        mos ${name}_$row(placed,$name) $type $drain $gate $source $width $l 1 [lsearch $gates $gate]
         incr row(placed,$name)
         set flip [expr {!$flip}]
     }
     mos ${first}_DUMMY[incr row(dummies)] $type $rail $rail $rail $w $l
+    set tallest [tcl::mathfunc::max {*}[lmap stub $row(stubs) {lindex $stub 3}]]
+    foreach stub $row(stubs) {
+        lassign $stub net x y top bus
+        set level [expr {$tallest + 0.6 * ($bus + 1)}]
+        rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+        via $x $level 1 2 0.3
+        lappend row(bus,$net) $x $level
+    }
     foreach net $gates {
         set xs {}
         foreach {x y} $row(bus,$net) {
@@ -390,8 +406,9 @@ proc mim {name top bottom w l} {
     advance $name 3.0
 }
 
-# Tracks, the links between them, the block's ring and its port labels.
-proc tracks {ports order} {
+# Tracks, the links between them, the block's ring and its port labels. With
+# guard 1 an n-well ring tied to VIN stands outside the substrate ring.
+proc tracks {ports order {guard 0}} {
     global row
     lassign $row(extent) left bottom right top
     set lower_top [expr {$row(bottom) - 3.0}]
@@ -483,8 +500,10 @@ proc tracks {ports order} {
             if {$net in $ports} {
                 lappend xs $edge
             }
-            wire metal4 0.3 [tcl::mathfunc::min {*}$xs] $track($band,$net) \
-                [tcl::mathfunc::max {*}$xs] $track($band,$net)
+            # at least 0.5 um long, for the Metal4 area (M4.d)
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [expr {max([tcl::mathfunc::max {*}$xs], $low + 0.5)}]
+            wire metal4 0.3 $low $track($band,$net) $high $track($band,$net)
         }
     }
 
@@ -504,6 +523,23 @@ proc tracks {ports order} {
     set vss $track(lower,VSS)
     wire metal4 0.5 $ring_left $vss $edge $vss
     via $ring_left $vss 1 4 0.45
+    if {$guard} {
+        set well [list [expr {$ring_left - 3.0}] [expr {$ring_bottom - 3.0}] \
+            [expr {$ring_right + 3.0}] [expr {$ring_top + 3.0}]]
+        lassign $well well_left well_bottom well_right well_top
+        foreach {x1 y1 x2 y2} [list \
+                $well_left $well_bottom $well_right $well_bottom \
+                $well_left $well_top $well_right $well_top \
+                $well_left $well_bottom $well_left $well_top \
+                $well_right $well_bottom $well_right $well_top] {
+            wire nwell 2.0 $x1 $y1 $x2 $y2
+            wire nsd 0.6 $x1 $y1 $x2 $y2
+            wire nsc 0.3 $x1 $y1 $x2 $y2
+        }
+        set vin [expr {[info exists track(lower,VIN)] ? $track(lower,VIN) : $track(upper,VIN)}]
+        wire metal4 0.5 $well_left $vin $edge $vin
+        via $well_left $vin 1 4 0.45
+    }
 
     # port labels
     foreach net $ports {
@@ -894,7 +930,7 @@ block cinreg_bias {
     # the core's nodes nearest the row, the outputs between the rails, and every
     # node that moves with RANGE or EN beyond them
     tracks {VIN VSS EN RANGE HI HIB IAMP IPASS} \
-        {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IPASS} VSS *}
+        {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IPASS} VSS *} 1
 }
 
 # POWER DEVICES ON THEIR OWN
@@ -1037,6 +1073,77 @@ block cinreg_pass {
 
     tracks {VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP} \
         {{IPASS EXCESS SENSECAS CONTROL} {SENSE CTRLDRAIN} VSS VIN *}
+}
+
+# AMPLIFIER
+# NMOS from the left: the IBIAS mirror, the input pair on one centroid, the
+# cascode with its replica, the sink mirror. The compensation and booster
+# passives in the middle, then the PMOS: the BIASP mirror, the cascodes and the
+# booster. The range switches and their slow gate lines close the row at the
+# right, in a section of their own that follows the schematic's switches.
+block cinreg_amp {
+    group_start
+    mirror nmos 1 4 {
+        {MBN IBIAS IBIAS VSS 4}
+        {MBN2 BIASP IBIAS VSS 1}
+        {MTAIL TAIL IBIAS VSS 2}
+        {MBOOSTLOAD BOOST IBIAS VSS 10}
+    } [concat [lrepeat 5 MBOOSTLOAD] MBN MBN MTAIL MBN2 MTAIL MBN MBN [lrepeat 5 MBOOSTLOAD]]
+    mos MLEVELSINK nmos LEVEL IBIAS VSS 0.25 4
+    # input pair, common centroid
+    mirror nmos 4 2 {
+        {M1 FOLDL FB TAIL 2}
+        {M2 FOLDR VREF TAIL 2}
+    } {M1 M2 M2 M1}
+    # cascode about its replica
+    mirror nmos 4 1 {
+        {M8 GATE VCASN SINKR 4}
+        {MCASN VCASN VCASN CASBASE 1}
+    } {M8 M8 MCASN M8 M8}
+    group_end nmos
+    junction
+
+    # booster zero and compensation
+    resistors RZEROR 20 4
+    strap RZEROR R1 1 2
+    tap RZEROR 0 VSS
+    tap RZEROR 1 BOOST
+    tap RZEROR 2 ZERO
+    resistors RZEROHR 17 4
+    strap RZEROHR R1 1 2
+    tap RZEROHR 0 VSS
+    tap RZEROHR 1 BOOST
+    tap RZEROHR 2 ZEROH
+    mim CLEVEL FOLDR LEVEL 8 8
+    mim CB1 VSNS FOLDR 13.6 13.6
+    mim CGATE GATE GATECAP 17 17
+    mim CZERO VIN ZERO 38 38
+    junction
+
+    group_start
+    mirror pmos 2.5 10 {
+        {MBP BIASP BIASP VIN 1}
+        {M3 FOLDL BIASP VIN 5}
+        {M4 FOLDR BIASP VIN 5 2.625}
+        {MCASFEED VCASN BIASP VIN 1}
+        {MTOPSRC TOP BIASP VIN 1 1.25}
+    } {M3 M4 M3 M4 MCASFEED M3 MBP M4 MTOPSRC M3 M4 M3 M4}
+    # cascodes, common centroid, and the top replica beside them
+    mirror pmos 4 0.5 {
+        {M5 SINKL CASR FOLDL 2}
+        {M6 GATE CASR FOLDR 2}
+        {MTOP VSS CASR TOP 1 1}
+    } {M5 M6 MTOP M6 M5}
+    # booster at the centre of its level diode
+    mirror pmos 4 0.25 {
+        {MLEVEL LEVEL LEVEL FOLDR 8}
+        {MBOOST BOOST LEVEL VIN 1 3}
+    } [concat [lrepeat 4 MLEVEL] MBOOST [lrepeat 4 MLEVEL]]
+    group_end pmos
+    junction
+
+    tracks {VIN VSS VREF FB VSNS GATE IBIAS BOOST CASR TOP} \
+        {{FOLDL FOLDR TAIL} {SINKL SINKR VCASN CASBASE} VSS VIN *} 1
 }
 
 # CORE
