@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/cinreg_core.toml
 CORNER := tt_27c_1v20
 MAIN_BENCHES := regulate accuracy loadstep stability iq
 
-.PHONY: all schematics netlists layout sim tcltest signoff pending test crossings clean
+.PHONY: all schematics netlists layout kit-rules png sim tcltest signoff pending test crossings clean
 
 all: netlists
 
@@ -48,6 +48,16 @@ build/cinreg_core.gds: layout/cinreg_core.tcl layout/rhigh_marks.py
 	$(PYTHON_EXE) layout/rhigh_marks.py build/gds/*.gds
 	cp build/gds/cinreg_core.gds $@
 
+# The project's own measure of LU.b and the wide-metal spacing rules on the core.
+kit-rules: build/cinreg_core.gds
+	$(PYTHON_EXE) layout/kit_rules.py build/cinreg_core.gds
+
+# Picture of the core for the documentation.
+png: doc/layout.png
+
+doc/layout.png: build/cinreg_core.gds layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py build/cinreg_core.gds $@
+
 # MAIN BENCHES AT TYPICAL
 sim: netlists
 	@for bench in $(MAIN_BENCHES); do \
@@ -79,7 +89,7 @@ crossings: netlists
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
@@ -87,7 +97,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: netlists tcltest signoff pending
+test: netlists tcltest kit-rules signoff pending
 
 clean:
 	rm -rf build

@@ -86,7 +86,10 @@ proc via {x y from to {size 0.6}} {
     }
 }
 
+# Each port's place in its block is kept, for the core's wiring.
 proc port_label {name layer x y {size 0.6}} {
+    global current portplaces
+    lappend portplaces($current,$name) [list $x $y $layer]
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     label $name c $layer
@@ -563,6 +566,8 @@ proc block {name body} {
     load $name
     uplevel #0 $body
     select top cell
+    global blockbox
+    set blockbox($name) [select bbox]
     gds write $out/$name.gds
     puts "wrote $out/$name.gds"
 }
@@ -975,6 +980,8 @@ proc power_in_row {} {
         }
         incr step($band)
     }
+    global straps current
+    set straps($current) $ports
     lassign [dict get $ports VIN] edge low high
     rise VIN [expr {$edge + 1.0}] [expr {($low + $high) / 2.0}] metal5
     lassign [dict get $ports VOUT] edge low high
@@ -1147,19 +1154,120 @@ block cinreg_amp {
 }
 
 # CORE
-# Blocks side by side for now. The amplifier and the pass stage join as blocks of
-# their own above, and the core's wiring and port labels come with them.
+# The pass stage at the bottom, the amplifier above it and the bias at the top,
+# their left edges on one line. Every net between blocks has a Metal5 column in
+# a channel at their left, and each port reaches its column on a straight
+# Metal4 stub (the divider's, left of the channel, on Metal3 and Metal4).
+# VIN and VOUT are labelled on the pass stage's straps, the other ports at the
+# foot of their columns.
 if {[info exists env(CINREG_ONLY)]} {
     quit -noprompt
 }
-load cinreg_core
-set x 0.0
-foreach cell {cinreg_bias cinreg_divider} {
-    box values ${x}um 0um ${x}um 0um
+
+# Places a block with its lower left corner at x y and returns its offset.
+proc core_place {cell x y} {
+    global blockbox offset
+    box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell
-    set x [expr {[lindex [select bbox] 2] + 20.0}]
+    lassign [select bbox] left bottom
     select clear
+    lassign $blockbox($cell) own_left own_bottom
+    set offset($cell) [list [expr {$left - $own_left}] [expr {$bottom - $own_bottom}]]
 }
+
+# A block's port in the core's coordinates: {x y layer}, one for each label.
+proc core_ports {cell net} {
+    global portplaces offset
+    lassign $offset($cell) dx dy
+    if {![info exists portplaces($cell,$net)]} {
+        puts "core: $cell has no port $net"
+        return {}
+    }
+    lmap place $portplaces($cell,$net) {
+        lassign $place x y layer
+        list [snap [expr {$x + $dx}]] [snap [expr {$y + $dy}]] $layer
+    }
+}
+
+# Core nets and the block ports on them, in the channel's order from the left.
+# VSS and VIN stand between the quiet nets and the switching ones.
+set core_nets {
+    VSS   {cinreg_bias VSS cinreg_amp VSS cinreg_pass VSS cinreg_divider VSS}
+    FB    {cinreg_amp FB cinreg_divider FB}
+    VREF  {cinreg_amp VREF}
+    VSNS  {cinreg_amp VSNS cinreg_pass VSNS cinreg_divider VSNS}
+    GATE  {cinreg_amp GATE cinreg_pass GATE}
+    TOP   {cinreg_amp TOP cinreg_pass TOP}
+    BOOST {cinreg_amp BOOST cinreg_amp CASR}
+    IAMP  {cinreg_bias IAMP cinreg_amp IBIAS}
+    IPASS {cinreg_bias IPASS cinreg_pass IPASS}
+    VIN   {cinreg_bias VIN cinreg_amp VIN cinreg_pass VIN}
+    HI    {cinreg_bias HI cinreg_amp HI cinreg_pass HI}
+    HIB   {cinreg_bias HIB cinreg_amp HIB}
+    EN    {cinreg_bias EN cinreg_pass EN}
+    RANGE {cinreg_bias RANGE}
+}
+set core_labels {VSS VREF VSNS EN RANGE}
+
+load cinreg_core
+set current cinreg_core
+lassign $blockbox(cinreg_divider) left bottom right top
+set divider_width [expr {$right - $left}]
+set channel [expr {$divider_width + 4.0}]
+set pitch 2.0
+set stack [expr {$channel + $pitch * [dict size $core_nets] + 4.0}]
+
+set y 0.0
+foreach cell {cinreg_pass cinreg_amp cinreg_bias} {
+    core_place $cell $stack $y
+    lassign $blockbox($cell) left bottom right top
+    set height($cell) [expr {$top - $bottom}]
+    set base($cell) $y
+    set y [expr {$y + $top - $bottom + 12.0}]
+}
+# the divider beside the amplifier, its feedback at the height of the pair
+core_place cinreg_divider 0.0 $base(cinreg_amp)
+
+set index 0
+foreach {net members} $core_nets {
+    set column [expr {$channel + 2.0 + $pitch * $index}]
+    set levels {}
+    foreach {cell port} $members {
+        foreach place [core_ports $cell $port] {
+            lassign $place x y layer
+            if {$cell ne "cinreg_divider"} {
+                wire metal4 0.3 $column $y $x $y
+                via $column $y 4 5 0.4
+            } elseif {$layer eq "metal4"} {
+                wire metal4 0.3 $x $y $column $y
+                via $column $y 4 5 0.4
+            } else {
+                # under the divider's Metal4, on Metal3
+                set level [string index $layer end]
+                via $x $y $level 3 0.4
+                wire metal3 0.3 $x $y $column $y
+                via $column $y 3 5 0.4
+            }
+            lappend levels $y
+        }
+    }
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    if {$net in $core_labels} {
+        set low [expr {min($low, -6.0)}]
+        port_label $net metal5 $column $low 0.6
+    }
+    wire metal5 0.6 $column $low $column $high
+    incr index
+}
+
+# VIN and VOUT on the pass stage's straps, in the top cell
+lassign $offset(cinreg_pass) dx dy
+foreach net {VIN VOUT} {
+    lassign [dict get $straps(cinreg_pass) $net] edge low high
+    port_label $net metal5 [expr {$edge + $dx + 2.5}] [expr {($low + $high) / 2.0 + $dy}] 2.0
+}
+
 select top cell
 gds write $out/cinreg_core.gds
 
