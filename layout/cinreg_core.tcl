@@ -119,6 +119,7 @@ proc row_start {} {
     set row(extent) {0 0 0 0}
     set row(junctions) {}
     set row(dummies) 0
+    set row(group_top) -1e9
 }
 
 proc grow_extent {left bottom right top} {
@@ -134,6 +135,7 @@ proc advance {name {gap 1.0} {tall 0}} {
     set row(x) [expr {$right + $gap}]
     if {!$tall} {
         set row(top) [expr {max($row(top), $top)}]
+        set row(group_top) [expr {max($row(group_top), $top)}]
     }
     set row(bottom) [expr {min($row(bottom), $bottom)}]
     grow_extent $left $bottom $right $top
@@ -313,7 +315,8 @@ proc mirror {type w l members {order {}}} {
             lappend xs $x
         }
         set start [tcl::mathfunc::min {*}$xs]
-        wire metal2 0.3 $start $y [tcl::mathfunc::max {*}$xs] $y
+        # at least 0.5 um long, for the Metal2 area (M2.d)
+        wire metal2 0.3 $start $y [expr {max([tcl::mathfunc::max {*}$xs], $start + 0.5)}] $y
         via $start $y 2 3 0.3
         rise $net $start $y
     }
@@ -333,6 +336,7 @@ proc group_start {} {
     global row
     set row(x) [expr {$row(x) + 3.0}]
     set row(group) $row(x)
+    set row(group_top) -1e9
 }
 
 proc group_end {type} {
@@ -355,6 +359,20 @@ proc group_end {type} {
     via $left $strip 1 3 0.3
     pad metal2 $left $strip 0.3 0.5
     drop $net $left $strip
+    # Devices taller than 16 um get a second strip above their gate lines, so
+    # that no diffusion lies 20 um from a tie (LU.a, LU.b).
+    if {$row(group_top) - $strip > 16.0} {
+        set upper [expr {$row(group_top) + 2.4}]
+        rect $diffusion [expr {$left - 0.2}] [expr {$upper - 0.3}] [expr {$right + 0.2}] [expr {$upper + 0.3}]
+        rect $contact $left [expr {$upper - 0.15}] $right [expr {$upper + 0.15}]
+        via $left $upper 1 3 0.3
+        pad metal2 $left $upper 0.3 0.5
+        rise $net $left $upper
+        if {$type eq "pmos"} {
+            rect nwell [expr {$left - 0.6}] [expr {$row(top) - 1.0}] [expr {$right + 0.6}] [expr {$upper + 0.6}]
+        }
+        grow_extent [expr {$left - 0.6}] [expr {$strip - 0.6}] $right [expr {$upper + 0.6}]
+    }
     set row(x) [expr {$row(x) + 3.0}]
     grow_extent [expr {$left - 0.6}] [expr {$strip - 0.6}] $right $row(top)
 }
@@ -1082,74 +1100,180 @@ block cinreg_pass {
         {{IPASS EXCESS SENSECAS CONTROL} {SENSE CTRLDRAIN} VSS VIN *}
 }
 
+# SCHEMATIC SOURCES
+# The devices of a cell as xschem/src describes them, so that a section can take
+# its nets and sizes from there: dict name -> {kind nets w l ng}, in um.
+proc read_cell {cell} {
+    set reader [interp create]
+    $reader eval {
+        set devices {}
+        proc um {value} {
+            string map {u ""} $value
+        }
+        proc ports {args} {}
+        proc note {text} {}
+        proc nmos {name d g s b w l ng why} {
+            lappend ::devices $name [list nmos [list $d $g $s] [um $w] [um $l] $ng]
+        }
+        proc pmos {name d g s b w l ng why} {
+            lappend ::devices $name [list pmos [list $d $g $s] [um $w] [um $l] $ng]
+        }
+        proc rhigh {name p m w l why} {
+            lappend ::devices $name [list rhigh [list $p $m] [um $w] [um $l] 1]
+        }
+        proc cmim {name top bottom w l why} {
+            lappend ::devices $name [list cmim [list $top $bottom] [um $w] [um $l] 1]
+        }
+    }
+    $reader eval [list source xschem/src/$cell.tcl]
+    set devices [$reader eval {set devices}]
+    interp delete $reader
+    return $devices
+}
+
+# A transistor of the source as it stands there: one device, or single-finger
+# units side by side where its strips are too close for a multi-finger device.
+proc device {devices name} {
+    lassign [dict get $devices $name] kind nets w l ng
+    lassign $nets drain gate source
+    set finger [expr {double($w) / $ng}]
+    if {$ng == 1 || $l >= 0.5} {
+        mos $name $kind $drain $gate $source $finger $l $ng
+    } else {
+        for {set unit 0} {$unit < $ng} {incr unit} {
+            mos ${name}_$unit $kind $drain $gate $source $finger $l
+        }
+    }
+}
+
+# A resistor of the source in an array of its own: units of at most the given
+# length, an even number so that both ends lie at the bottom, and a dummy at each end.
+proc resistor {devices name {longest 180.0}} {
+    lassign [dict get $devices $name] kind nets w l
+    lassign $nets first second
+    set units [expr {int(ceil(double($l) / $longest))}]
+    if {$units % 2} {
+        incr units
+    }
+    set array ${name}R
+    resistors $array [expr {round($l / $units * 100) / 100.0}] [expr {$units + 2}]
+    for {set column 1} {$column < $units} {incr column} {
+        strap $array [expr {$column % 2 ? "R1" : "R2"}] $column [expr {$column + 1}]
+    }
+    tap $array 0 VSS
+    tap $array 1 $first
+    tap $array $units $second
+}
+
+# A MIM capacitor of the source. The kit's generator draws at most 30 um a side,
+# so a larger one is drawn as equal square units in parallel, of the same area.
+proc capacitor {devices name} {
+    lassign [dict get $devices $name] kind nets w l
+    if {$w <= 30.0 && $l <= 30.0} {
+        mim $name {*}$nets $w $l
+        return
+    }
+    set units [expr {int(ceil(double($w) * $l / 900.0))}]
+    set side [snap [expr {sqrt(double($w) * $l / $units)}]]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        mim ${name}_$unit {*}$nets $side $side
+    }
+}
+
+# Single-finger units of transistors of the source, each {NAME units}: the
+# units share the device's width, and all have the length l.
+proc source_mirror {devices type l dummy members {order {}}} {
+    set list {}
+    foreach member $members {
+        lassign $member name units
+        lassign [dict get $devices $name] kind nets w length
+        if {$kind ne $type || $length != $l} {
+            error "$name is a $kind of length $length, not a $type of length $l"
+        }
+        lassign $nets drain gate source
+        lappend list [list $name $drain $gate $source $units [snap [expr {double($w) / $units}]]]
+    }
+    mirror $type $dummy $l $list $order
+}
+
 # AMPLIFIER
-# NMOS from the left: the IBIAS mirror, the input pair on one centroid, the
-# cascode with its replica, the sink mirror. The compensation and booster
-# passives in the middle, then the PMOS: the BIASP mirror, the cascodes and the
-# booster. The range switches and their slow gate lines close the row at the
-# right, in a section of their own that follows the schematic's switches.
+# Nets and sizes come from xschem/src/cinreg_amp.tcl; the script chooses the
+# units and their order. NMOS from the left: the IBIAS and NBIAS mirrors, the
+# input pair on one centroid, the cascode about its replica, the sink mirror.
+# The compensation and booster passives in the middle, then the PMOS: the
+# source mirror with its high-range sections, the cascodes, the booster.
+# The range switches and their slow lines close the row at the right.
+set amp [read_cell cinreg_amp]
+
+# RANGE SWITCHES AND SLOW LINES
+# Only names: each device is drawn with the nets and size of the source, and
+# a change of size there needs no change here. A device that is added or
+# renamed goes in one of these lists.
+set amp_switches(nmos) {MCUTN MSWN MOFFN MSWC MOFFC}
+set amp_switches(pmos) {MCUTP MSWP MOFFP MDIODESW MZEROSW MGATESW}
+set amp_slow_resistors {RSLOWHIB RSLOWHI RJOINP RJOINN RJOINC RGATE}
+set amp_slow_capacitors {CSLOWHIB CSLOWHI}
+
 block cinreg_amp {
     group_start
-    mirror nmos 1 4 {
-        {MBN IBIAS IBIAS VSS 4}
-        {MBN2 BIASP IBIAS VSS 1}
-        {MTAIL TAIL IBIAS VSS 2}
-        {MBOOSTLOAD BOOST IBIAS VSS 10}
-    } [concat [lrepeat 5 MBOOSTLOAD] MBN MBN MTAIL MBN2 MTAIL MBN MBN [lrepeat 5 MBOOSTLOAD]]
-    mos MLEVELSINK nmos LEVEL IBIAS VSS 0.25 4
+    # IBIAS and NBIAS mirrors in 2 um units, one line each
+    source_mirror $amp nmos 4 2 {
+        {MBN 2} {MBN2 1} {MBNT 1} {MTAIL 1} {MBOOSTLOAD 5}
+    } {MBOOSTLOAD MBOOSTLOAD MBN MTAIL MBN2 MBOOSTLOAD MBNT MBN MBOOSTLOAD MBOOSTLOAD}
+    device $amp MLEVELSINK
     # input pair, common centroid
-    mirror nmos 4 2 {
-        {M1 FOLDL FB TAIL 2}
-        {M2 FOLDR VREF TAIL 2}
-    } {M1 M2 M2 M1}
+    source_mirror $amp nmos 2 4 {{M1 2} {M2 2}} {M1 M2 M2 M1}
     # cascode about its replica
-    mirror nmos 4 1 {
-        {M8 GATE VCASN SINKR 4}
-        {MCASN VCASN VCASN CASBASE 1}
-    } {M8 M8 MCASN M8 M8}
+    source_mirror $amp nmos 1 4 {{M8 4} {MCASN 1}} {M8 M8 MCASN M8 M8}
+    # sink mirror: M9 and M10 at the centre, their sections interleaved about
+    # them, the cascode bias replica and its section at the ends
+    source_mirror $amp nmos 20 4 {
+        {M9 1} {M10 1} {M9H 3} {M10H 3} {MCASBASE 1} {MCASBASEH 1}
+    } {MCASBASEH M9H M10H M9H M9 M10 M10H M9H M10H MCASBASE}
     group_end nmos
     junction
 
     # booster zero and compensation
-    resistors RZEROR 20 4
-    strap RZEROR R1 1 2
-    tap RZEROR 0 VSS
-    tap RZEROR 1 BOOST
-    tap RZEROR 2 ZERO
-    resistors RZEROHR 17 4
-    strap RZEROHR R1 1 2
-    tap RZEROHR 0 VSS
-    tap RZEROHR 1 BOOST
-    tap RZEROHR 2 ZEROH
-    mim CLEVEL FOLDR LEVEL 8 8
-    mim CB1 VSNS FOLDR 13.6 13.6
-    mim CGATE GATE GATECAP 17 17
-    mim CZERO VIN ZERO 38 38
+    resistor $amp RZERO
+    resistor $amp RZEROH
+    foreach name {CLEVEL CB1 CGATE CZERO} {
+        capacitor $amp $name
+    }
     junction
 
     group_start
-    mirror pmos 2.5 10 {
-        {MBP BIASP BIASP VIN 1}
-        {M3 FOLDL BIASP VIN 5}
-        {M4 FOLDR BIASP VIN 5 2.625}
-        {MCASFEED VCASN BIASP VIN 1}
-        {MTOPSRC TOP BIASP VIN 1 1.25}
-    } {M3 M4 M3 M4 MCASFEED M3 MBP M4 MTOPSRC M3 M4 M3 M4}
-    # cascodes, common centroid, and the top replica beside them
-    mirror pmos 4 0.5 {
-        {M5 SINKL CASR FOLDL 2}
-        {M6 GATE CASR FOLDR 2}
-        {MTOP VSS CASR TOP 1 1}
-    } {M5 M6 MTOP M6 M5}
+    # source mirror: M3 and M4 at the centre with the low-range references,
+    # their sections interleaved about them, the other sections at the ends
+    source_mirror $amp pmos 10 2.5 {
+        {MBP 1} {M3 1} {M4 1} {MCASFEED 1} {MTOPSRC 1} {MBPT 1}
+        {MBPH 1} {M3H 5} {M4H 5} {MCASFEEDH 1} {MTOPSRCH 1} {MBPTH 2}
+    } {MBPH MCASFEEDH MBPTH M3H M4H M3H M4H M3H MBPT MCASFEED M3 MBP M4 MTOPSRC
+        M4H M3H M4H M3H M4H MBPTH MTOPSRCH}
+    # cascodes, common centroid, the top replica between them
+    source_mirror $amp pmos 0.5 4 {{M5 2} {M6 2} {MTOP 1}} {M5 M6 MTOP M6 M5}
     # booster at the centre of its level diode
-    mirror pmos 4 0.25 {
-        {MLEVEL LEVEL LEVEL FOLDR 8}
-        {MBOOST BOOST LEVEL VIN 1 3}
-    } [concat [lrepeat 4 MLEVEL] MBOOST [lrepeat 4 MLEVEL]]
+    source_mirror $amp pmos 0.25 4 {{MLEVEL 8} {MBOOST 1}} \
+        [concat [lrepeat 4 MLEVEL] MBOOST [lrepeat 4 MLEVEL]]
     group_end pmos
     junction
 
-    tracks {VIN VSS VREF FB VSNS GATE IBIAS BOOST CASR TOP} \
+    # range switches
+    foreach type {nmos pmos} {
+        group_start
+        foreach name $amp_switches($type) {
+            device $amp $name
+        }
+        group_end $type
+    }
+    junction
+    foreach name $amp_slow_resistors {
+        resistor $amp $name 125.0
+    }
+    foreach name $amp_slow_capacitors {
+        capacitor $amp $name
+    }
+
+    tracks {VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP} \
         {{FOLDL FOLDR TAIL} {SINKL SINKR VCASN CASBASE} VSS VIN *} 1
 }
 
