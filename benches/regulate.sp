@@ -12,7 +12,10 @@ rref vref_src vref 50k
 ren en vin 10k
 brange range_src 0 v = {range} * v(vin)
 rrange range_src range 10k
-xdut vin 0 vout vout vref en range cinreg
+* cinreg as its core and output capacitor, so that inner nets of the core are
+* reached as xcore.xamp.n both in the schematic and in the extracted core
+xcore vin 0 vout vout vref en range cinreg_core
+xcout vout 0 cinreg_cout
 rload vout 0 {rload}
 btemp celsius 0 v = temper
 
@@ -20,7 +23,7 @@ btemp celsius 0 v = temper
 * meas/guard.tcl.
 .control
 set num_threads=1
-save v(vout) v(vin) v(celsius) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
+save v(vout) v(vin) v(celsius) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
 
 * LOW RANGE, 100 UA
 alterparam range = 0
@@ -31,7 +34,7 @@ let temperature = v(celsius)[0]
 echo temp $&temperature > guard.txt
 meas tran vout_low avg v(vout) from=50u to=60u
 set line = ( point low )
-foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
   meas tran probe find v($node) at=59.9u
   set line = ( $line $&probe )
   unlet probe
@@ -46,7 +49,7 @@ reset
 tran 20n 60u
 meas tran vout_high avg v(vout) from=50u to=60u
 set line = ( point high )
-foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
   meas tran probe find v($node) at=59.9u
   set line = ( $line $&probe )
   unlet probe
