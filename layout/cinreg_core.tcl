@@ -86,7 +86,10 @@ proc via {x y from to {size 0.6}} {
     }
 }
 
+# Each port's place in its block is kept, for the core's wiring.
 proc port_label {name layer x y {size 0.6}} {
+    global current portplaces
+    lappend portplaces($current,$name) [list $x $y $layer]
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     label $name c $layer
@@ -116,6 +119,7 @@ proc row_start {} {
     set row(extent) {0 0 0 0}
     set row(junctions) {}
     set row(dummies) 0
+    set row(group_top) -1e9
 }
 
 proc grow_extent {left bottom right top} {
@@ -131,19 +135,22 @@ proc advance {name {gap 1.0} {tall 0}} {
     set row(x) [expr {$right + $gap}]
     if {!$tall} {
         set row(top) [expr {max($row(top), $top)}]
+        set row(group_top) [expr {max($row(group_top), $top)}]
     }
     set row(bottom) [expr {min($row(bottom), $bottom)}]
     grow_extent $left $bottom $right $top
 }
 
-proc drop {net x y} {
+# A drop or rise is a Metal3 line, or with layer metal5 a Metal5 line for a strap
+# that already fills Metal3 and Metal4.
+proc drop {net x y {layer metal3}} {
     global row
-    lappend row(lower) [list $net $x $y]
+    lappend row(lower) [list $net $x $y $layer]
 }
 
-proc rise {net x y} {
+proc rise {net x y {layer metal3}} {
     global row
-    lappend row(upper) [list $net $x $y]
+    lappend row(upper) [list $net $x $y $layer]
 }
 
 # Drain, gate and source nets. The bulk is the row's tie strip. Drain and source leave
@@ -166,9 +173,27 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
         set pins($name.G) [list $middle $contact]
         set top [expr {max($top, $contact + 0.15)}]
     }
-    foreach key [array names pins $name.*] {
-        set port [lindex [split $key .] end]
-        lassign $pins($key) x y
+    # The generator labels the strips of a multi-finger device ambiguously, so they
+    # are counted from the first two at its pitch, drains on the even ones.
+    set ports {}
+    if {$nf > 1} {
+        lassign [pin $name D0] first y
+        set pitch [expr {[x $name S1] - $first}]
+        if {$pitch < 0.85} {
+            error "$name: strips [format %.2f $pitch] um apart leave no room for the sideways exits; draw single fingers"
+        }
+        for {set index 0} {$index <= $nf} {incr index} {
+            lappend ports [expr {$index % 2 ? "S$index" : "D$index"}] \
+                [list [snap [expr {$first + $index * $pitch}]] $y]
+        }
+        lappend ports G [pin $name G]
+    } else {
+        foreach key [array names pins $name.*] {
+            lappend ports [lindex [split $key .] end] $pins($key)
+        }
+    }
+    foreach {port spot} $ports {
+        lassign $spot x y
         switch -glob $port {
             D* - S* {
                 set net [expr {[string index $port 0] eq "D" ? $drain : $source}]
@@ -186,11 +211,9 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
             }
             G - G0 {
                 if {$bus ne ""} {
-                    # onto the mirror's own Metal2 gate line number $bus
-                    set stub [expr {$top + 0.6 * ($bus + 1)}]
-                    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $stub
-                    via $x $stub 1 2 0.3
-                    lappend row(bus,$gate) $x $stub
+                    # onto the mirror's own Metal2 gate line number $bus, drawn
+                    # by the mirror once it knows its tallest unit
+                    lappend row(stubs) [list $gate $x $y $top $bus]
                     continue
                 }
                 set stub [expr {$top + 0.6}]
@@ -204,19 +227,24 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
     advance $name 2.0
 }
 
+# A member's fingers: the last of {name fingers}, the fifth of a mirror's member.
+proc fingers {member} {
+    lindex $member [expr {[llength $member] >= 5 ? 4 : 1}]
+}
+
 # Names of the members, each as often as its fingers, spread evenly.
 proc spread {members} {
     set total 0
     foreach member $members {
         set count([lindex $member 0]) 0
-        incr total [lindex $member end]
+        incr total [fingers $member]
     }
     set order {}
     for {set slot 0} {$slot < $total} {incr slot} {
         set lag -1e9
         foreach member $members {
             set name [lindex $member 0]
-            set fingers [lindex $member end]
+            set fingers [fingers $member]
             set behind [expr {double($fingers) * ($slot + 1) / $total - $count($name)}]
             if {$count($name) < $fingers && $behind > $lag} {
                 set lag $behind
@@ -230,7 +258,8 @@ proc spread {members} {
 }
 
 # Single-finger units of several transistors, spread evenly or in the order
-# given, a dummy at each end. Each member is {name drain gate source fingers}.
+# given, a dummy at each end. Each member is {name drain gate source fingers},
+# with the unit's own width after the fingers where it differs from w.
 proc mirror {type w l members {order {}}} {
     global row
     set rail [expr {$type eq "nmos" ? "VSS" : "VIN"}]
@@ -253,28 +282,41 @@ proc mirror {type w l members {order {}}} {
     foreach net $gates {
         set row(bus,$net) {}
     }
+    set row(stubs) {}
     set first [lindex $members 0 0]
     mos ${first}_DUMMY[incr row(dummies)] $type $rail $rail $rail $w $l
     # Every other unit is turned about (its drain on the right), so that neighbours
     # face each other with the same net and their drops do not couple.
     set flip 0
     foreach name $order {
-        lassign [lsearch -inline -index 0 $members $name] name drain gate source
+        lassign [lsearch -inline -index 0 $members $name] name drain gate source fingers width
+        if {$width eq ""} {
+            set width $w
+        }
         if {$flip} {
             lassign [list $source $drain] drain source
         }
-        mos ${name}_$row(placed,$name) $type $drain $gate $source $w $l 1 [lsearch $gates $gate]
+        mos ${name}_$row(placed,$name) $type $drain $gate $source $width $l 1 [lsearch $gates $gate]
         incr row(placed,$name)
         set flip [expr {!$flip}]
     }
     mos ${first}_DUMMY[incr row(dummies)] $type $rail $rail $rail $w $l
+    set tallest [tcl::mathfunc::max {*}[lmap stub $row(stubs) {lindex $stub 3}]]
+    foreach stub $row(stubs) {
+        lassign $stub net x y top bus
+        set level [expr {$tallest + 0.6 * ($bus + 1)}]
+        rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+        via $x $level 1 2 0.3
+        lappend row(bus,$net) $x $level
+    }
     foreach net $gates {
         set xs {}
         foreach {x y} $row(bus,$net) {
             lappend xs $x
         }
         set start [tcl::mathfunc::min {*}$xs]
-        wire metal2 0.3 $start $y [tcl::mathfunc::max {*}$xs] $y
+        # at least 0.5 um long, for the Metal2 area (M2.d)
+        wire metal2 0.3 $start $y [expr {max([tcl::mathfunc::max {*}$xs], $start + 0.5)}] $y
         via $start $y 2 3 0.3
         rise $net $start $y
     }
@@ -294,6 +336,7 @@ proc group_start {} {
     global row
     set row(x) [expr {$row(x) + 3.0}]
     set row(group) $row(x)
+    set row(group_top) -1e9
 }
 
 proc group_end {type} {
@@ -316,6 +359,20 @@ proc group_end {type} {
     via $left $strip 1 3 0.3
     pad metal2 $left $strip 0.3 0.5
     drop $net $left $strip
+    # Devices taller than 16 um get a second strip above their gate lines, so
+    # that no diffusion lies 20 um from a tie (LU.a, LU.b).
+    if {$row(group_top) - $strip > 16.0} {
+        set upper [expr {$row(group_top) + 2.4}]
+        rect $diffusion [expr {$left - 0.2}] [expr {$upper - 0.3}] [expr {$right + 0.2}] [expr {$upper + 0.3}]
+        rect $contact $left [expr {$upper - 0.15}] $right [expr {$upper + 0.15}]
+        via $left $upper 1 3 0.3
+        pad metal2 $left $upper 0.3 0.5
+        rise $net $left $upper
+        if {$type eq "pmos"} {
+            rect nwell [expr {$left - 0.6}] [expr {$row(top) - 1.0}] [expr {$right + 0.6}] [expr {$upper + 0.6}]
+        }
+        grow_extent [expr {$left - 0.6}] [expr {$strip - 0.6}] $right [expr {$upper + 0.6}]
+    }
     set row(x) [expr {$row(x) + 3.0}]
     grow_extent [expr {$left - 0.6}] [expr {$strip - 0.6}] $right $row(top)
 }
@@ -370,8 +427,9 @@ proc mim {name top bottom w l} {
     advance $name 3.0
 }
 
-# Tracks, the links between them, the block's ring and its port labels.
-proc tracks {ports order} {
+# Tracks, the links between them, the block's ring and its port labels. With
+# guard 1 an n-well ring tied to VIN stands outside the substrate ring.
+proc tracks {ports order {guard 0}} {
     global row
     lassign $row(extent) left bottom right top
     set lower_top [expr {$row(bottom) - 3.0}]
@@ -413,10 +471,15 @@ proc tracks {ports order} {
     # drops and rises
     foreach band {lower upper} {
         foreach entry $row($band) {
-            lassign $entry net x y
+            lassign $entry net x y layer
             set level $track($band,$net)
-            wire metal3 0.3 $x $y $x $level
-            via $x $level 3 4 0.3
+            if {$layer eq "metal5"} {
+                wire metal5 0.6 $x $y $x $level
+                via $x $level 4 5 0.4
+            } else {
+                wire metal3 0.3 $x $y $x $level
+                via $x $level 3 4 0.3
+            }
             lappend span($band,$net) $x
         }
     }
@@ -458,8 +521,10 @@ proc tracks {ports order} {
             if {$net in $ports} {
                 lappend xs $edge
             }
-            wire metal4 0.3 [tcl::mathfunc::min {*}$xs] $track($band,$net) \
-                [tcl::mathfunc::max {*}$xs] $track($band,$net)
+            # at least 0.5 um long, for the Metal4 area (M4.d)
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [expr {max([tcl::mathfunc::max {*}$xs], $low + 0.5)}]
+            wire metal4 0.3 $low $track($band,$net) $high $track($band,$net)
         }
     }
 
@@ -479,6 +544,23 @@ proc tracks {ports order} {
     set vss $track(lower,VSS)
     wire metal4 0.5 $ring_left $vss $edge $vss
     via $ring_left $vss 1 4 0.45
+    if {$guard} {
+        set well [list [expr {$ring_left - 3.0}] [expr {$ring_bottom - 3.0}] \
+            [expr {$ring_right + 3.0}] [expr {$ring_top + 3.0}]]
+        lassign $well well_left well_bottom well_right well_top
+        foreach {x1 y1 x2 y2} [list \
+                $well_left $well_bottom $well_right $well_bottom \
+                $well_left $well_top $well_right $well_top \
+                $well_left $well_bottom $well_left $well_top \
+                $well_right $well_bottom $well_right $well_top] {
+            wire nwell 2.0 $x1 $y1 $x2 $y2
+            wire nsd 0.6 $x1 $y1 $x2 $y2
+            wire nsc 0.3 $x1 $y1 $x2 $y2
+        }
+        set vin [expr {[info exists track(lower,VIN)] ? $track(lower,VIN) : $track(upper,VIN)}]
+        wire metal4 0.5 $well_left $vin $edge $vin
+        via $well_left $vin 1 4 0.45
+    }
 
     # port labels
     foreach net $ports {
@@ -490,16 +572,217 @@ proc tracks {ports order} {
     }
 }
 
+# CINREG_ONLY="cinreg_pass ..." draws only the blocks named, and no core, while working.
 proc block {name body} {
-    global out pins current
+    global out pins current env
+    if {[info exists env(CINREG_ONLY)] && $name ni $env(CINREG_ONLY)} {
+        return
+    }
     array unset pins
     row_start
     set current $name
     load $name
     uplevel #0 $body
     select top cell
+    global blockbox
+    set blockbox($name) [select bbox]
     gds write $out/$name.gds
     puts "wrote $out/$name.gds"
+}
+
+# POWER DEVICES
+# MPL in two halves about MPS, with MSENSE as the two middle fingers of MPS and
+# MCTRL between MPS and the right half, every strip centred on one line. The VIN
+# strap runs over the upper half of the strips and the VOUT strap over the lower
+# half, each on Metal3 to TopMetal1. Sources (even strips) and drains (odd strips)
+# reach their strap through Via2 on the strip itself. Gate lines run above the
+# row, the sense and replica drains below it, all out to the left edge.
+
+# The generator's strip pitch, 0.51 um at L = 0.13 um.
+set power(large) {w 10 l 0.13 nf 40}
+set power(small) {w 2 l 0.13 nf 22}
+set power(replica) {w 1.5 l 0.13 nf 1}
+set power(reach) 4.6          ;# strap half height over the strips, from the centre line
+set power(options) {conn_gates 1 viagate 0 botc 0}
+
+# Generator cell placed with its strip centres on the line y.
+proc place_centred {name device x y args} {
+    global pins
+    place $name $device $x 0 {*}$args
+    set first [lindex [lsort [array names pins $name.D*]] 0]
+    set shift [snap [expr {$y - [lindex $pins($first) 1]}]]
+    select cell $name
+    if {$shift > 0} {
+        move n ${shift}um
+    } elseif {$shift < 0} {
+        move s [expr {-$shift}]um
+    }
+    select clear
+    foreach key [array names pins $name.*] {
+        set moved {}
+        foreach {px py} $pins($key) {
+            lappend moved $px [snap [expr {$py + $shift}]]
+        }
+        set pins($key) $moved
+    }
+}
+
+# Centres of the source and drain strips, left to right.
+proc strips {name nf} {
+    if {$nf == 1} {
+        set first [x $name D]
+        set pitch [expr {[x $name S] - $first}]
+    } else {
+        set first [x $name D0]
+        set pitch [expr {[x $name S1] - $first}]
+    }
+    set xs {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend xs [snap [expr {$first + $index * $pitch}]]
+    }
+    return $xs
+}
+
+# Strip onto the VIN strap (side 1) or the VOUT strap (side -1). Short strips are
+# carried on Metal2 to the far edge of their strap.
+proc strap_drop {x y side} {
+    global power
+    set near [expr {$y + $side * 0.6}]
+    set far [expr {$y + $side * ($power(reach) - 0.1)}]
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + $side * $power(reach)}]
+    rect via2 [expr {$x - 0.15}] $near [expr {$x + 0.15}] $far
+}
+
+# Strip down on Metal2 to a line below the row.
+proc strip_line {x y level} {
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $level
+    via $x $level 2 3 0.3
+}
+
+# Gate bar out sideways on Metal1 to x, then up on Metal2 to its line.
+proc gate_line {name x level} {
+    lassign [pin $name G] gate_x gate_y
+    wire metal1 0.16 $gate_x $gate_y $x $gate_y
+    via $x $gate_y 1 2 0.3
+    wire metal2 0.3 $x $gate_y $x $level
+    via $x $level 2 3 0.3
+}
+
+# Strap on Metal3 to Metal5, and on TopMetal1 set back from the middle so that
+# the two straps clear TM1.b.
+proc power_strap {left right y side} {
+    global power
+    set inner [expr {$y + $side * 0.4}]
+    set outer [expr {$y + $side * ($power(reach) + 0.2)}]
+    set top_inner [expr {$y + $side * 1.0}]
+    foreach layer {metal3 metal4 metal5} {
+        rect $layer $left $inner $right $outer
+    }
+    rect metal6 $left $top_inner $right $outer
+    set low [expr {min($inner, $outer) + 0.1}]
+    set high [expr {max($inner, $outer) - 0.1}]
+    rect via3 [expr {$left + 0.1}] $low [expr {$right - 0.1}] $high
+    rect via4 [expr {$left + 0.1}] $low [expr {$right - 0.1}] $high
+    # Magic keeps TopVia1 only 0.1 um inside its area, so the area stands 0.35 um
+    # inside TopMetal1 (TV1.d).
+    rect via5 [expr {$left + 0.45}] [expr {min($top_inner, $outer) + 0.45}] \
+        [expr {$right - 0.45}] [expr {max($top_inner, $outer) - 0.45}]
+}
+
+# Draws the section with its centre line at y and its left edge at x, and returns
+# the positions of its ports as a dict.
+proc power_section {x y} {
+    global power
+    set options $power(options)
+    set gap 2.0
+    set levels [dict create LARGEGATE 6.5 GATE 7.5 CONTROL 8.5 SENSE -6.5 CTRLDRAIN -7.5]
+    dict for {net level} $levels {
+        dict set levels $net [expr {$y + $level}]
+    }
+
+    # row
+    set start [expr {$x + 4.5}]
+    place_centred MPLA sg13_lv_pmos $start $y {*}$power(large) {*}$options
+    set left [lindex [bbox MPLA] 0]
+    set gate_a [expr {[lindex [bbox MPLA] 2] + $gap / 2}]
+    place_centred MPS sg13_lv_pmos [expr {$gate_a + $gap / 2}] $y {*}$power(small) {*}$options
+    set gate_b [expr {[lindex [bbox MPS] 2] + $gap / 2}]
+    place_centred MCTRL sg13_lv_pmos [expr {$gate_b + $gap / 2}] $y {*}$power(replica) {*}$options
+    place_centred MPLB sg13_lv_pmos [expr {[lindex [bbox MCTRL] 2] + $gap}] $y {*}$power(large) {*}$options
+    set right [lindex [bbox MPLB] 2]
+
+    # sources and drains
+    set nf [dict get $power(large) nf]
+    foreach name {MPLA MPLB} {
+        set index 0
+        foreach strip [strips $name $nf] {
+            strap_drop $strip $y [expr {$index % 2 ? -1 : 1}]
+            incr index
+        }
+    }
+    set nf [dict get $power(small) nf]
+    set index 0
+    foreach strip [strips MPS $nf] {
+        if {$index == $nf / 2} {
+            # the two middle fingers are MSENSE
+            strip_line $strip $y [dict get $levels SENSE]
+        } else {
+            strap_drop $strip $y [expr {$index % 2 ? -1 : 1}]
+        }
+        incr index
+    }
+    lassign [strips MCTRL 1] drain source
+    strip_line $drain $y [dict get $levels CTRLDRAIN]
+    strap_drop $source $y 1
+
+    # gates
+    set exit_a [expr {$left - 1.0}]
+    set exit_b [expr {$right + 1.0}]
+    gate_line MPLA $exit_a [dict get $levels LARGEGATE]
+    gate_line MPLB $exit_b [dict get $levels LARGEGATE]
+    gate_line MPS $gate_a [dict get $levels GATE]
+    gate_line MCTRL $gate_b [dict get $levels CONTROL]
+
+    # n-well ties, a ring joined to the VIN strap at both sides
+    set ring_left [expr {$left - 2.5}]
+    set ring_right [expr {$right + 2.5}]
+    set ring_bottom [expr {$y - 9.0}]
+    set ring_top [expr {$y + 10.0}]
+    rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
+        [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
+    foreach {x1 y1 x2 y2} [list \
+            $ring_left $ring_bottom $ring_right $ring_bottom \
+            $ring_left $ring_top $ring_right $ring_top \
+            $ring_left $ring_bottom $ring_left $ring_top \
+            $ring_right $ring_bottom $ring_right $ring_top] {
+        wire nsd 0.6 $x1 $y1 $x2 $y2
+        wire nsc 0.3 $x1 $y1 $x2 $y2
+    }
+    foreach side [list $ring_left $ring_right] {
+        foreach level {via1 via2} {
+            rect $level [expr {$side - 0.15}] [expr {$y + 0.6}] [expr {$side + 0.15}] [expr {$y + $power(reach)}]
+        }
+    }
+
+    # straps and lines out to the left edge
+    set edge [expr {$x}]
+    power_strap $edge [expr {$ring_right + 0.5}] $y 1
+    power_strap $edge [expr {$ring_right + 0.5}] $y -1
+    wire metal3 0.3 $edge [dict get $levels LARGEGATE] $exit_b [dict get $levels LARGEGATE]
+    wire metal3 0.3 $edge [dict get $levels GATE] $gate_a [dict get $levels GATE]
+    wire metal3 0.3 $edge [dict get $levels CONTROL] $gate_b [dict get $levels CONTROL]
+    wire metal3 0.3 $edge [dict get $levels SENSE] [lindex [strips MPS $nf] [expr {$nf / 2}]] [dict get $levels SENSE]
+    wire metal3 0.3 $edge [dict get $levels CTRLDRAIN] $drain [dict get $levels CTRLDRAIN]
+
+    set ports [dict create \
+        VIN [list $edge [expr {$y + 0.4}] [expr {$y + $power(reach) + 0.2}]] \
+        VOUT [list $edge [expr {$y - $power(reach) - 0.2}] [expr {$y - 0.4}]]]
+    dict for {net level} $levels {
+        dict set ports $net [list $edge $level $level]
+    }
+    dict set ports extent [list [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
+        [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]]
+    return $ports
 }
 
 # DIVIDER
@@ -670,20 +953,445 @@ block cinreg_bias {
     # the core's nodes nearest the row, the outputs between the rails, and every
     # node that moves with RANGE or EN beyond them
     tracks {VIN VSS EN RANGE HI HIB IAMP IPASS} \
-        {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IPASS} VSS *}
+        {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IPASS} VSS *} 1
+}
+
+# POWER DEVICES ON THEIR OWN
+# The pass stage draws the same section. Drawn alone, it is checked against a
+# netlist of the four devices.
+block cinreg_power {
+    set ports [power_section 0 0]
+    foreach net {VIN VOUT} {
+        lassign [dict get $ports $net] edge low high
+        box values ${edge}um ${low}um [expr {$edge + 1.0}]um ${high}um
+        label $net c metal4
+        select area label
+        port make
+        select clear
+    }
+    foreach net {LARGEGATE GATE CONTROL SENSE CTRLDRAIN} {
+        lassign [dict get $ports $net] edge level
+        port_label $net metal3 [expr {$edge + 0.25}] $level 0.5
+    }
+}
+
+# The power section as the last member of a row, its centre line on the row's
+# strip line. Its gate and sense lines run on out to the left, each a little
+# further than the line outside it, and turn onto their tracks there. The VOUT
+# strap drops and the VIN strap rises on Metal5, over the Metal3 lines.
+proc power_in_row {} {
+    global row
+    set x [expr {$row(x) + 8.0}]
+    set ports [power_section $x 0.0]
+    set reach 6.0
+    foreach {net band} {LARGEGATE upper GATE upper CONTROL upper SENSE lower CTRLDRAIN lower} {
+        if {![info exists step($band)]} {
+            set step($band) 0
+        }
+        lassign [dict get $ports $net] edge level
+        set end [expr {$edge - $reach + 2.0 * $step($band)}]
+        wire metal3 0.3 $end $level $edge $level
+        if {$band eq "upper"} {
+            rise $net $end $level
+        } else {
+            drop $net $end $level
+        }
+        incr step($band)
+    }
+    global straps current
+    set straps($current) $ports
+    lassign [dict get $ports VIN] edge low high
+    rise VIN [expr {$edge + 1.0}] [expr {($low + $high) / 2.0}] metal5
+    lassign [dict get $ports VOUT] edge low high
+    drop VOUT [expr {$edge + 1.0}] [expr {($low + $high) / 2.0}] metal5
+    lassign [dict get $ports extent] left bottom right top
+    set row(x) [expr {$right + 2.0}]
+    set row(top) [expr {max($row(top), $top)}]
+    set row(bottom) [expr {min($row(bottom), $bottom)}]
+    grow_extent $left $bottom $right $top
+    return $ports
+}
+
+# PASS STAGE
+# The IPASS mirror and the sense path at the left, the weak release logic and
+# the leakage sinks in the middle, the power section at the right end with the
+# devices that hold its gates beside it.
+block cinreg_pass {
+    group_start
+    # IPASS mirror: MTHRESH about the diode and the two single references
+    mirror nmos 1 2 {
+        {MIPASS IPASS IPASS VSS 1}
+        {MTHRESH EXCESS IPASS VSS 24}
+        {MSBIAS SENSECAS IPASS VSS 1}
+        {MSTARVEREF STARVED IPASS VSS 1}
+    } [concat [lrepeat 12 MTHRESH] MSBIAS MIPASS MSTARVEREF [lrepeat 12 MTHRESH]]
+    # excess mirror, common centroid, with its off copy MLEAKX on both sides
+    mirror nmos 4 0.3 {
+        {MEXCESS EXCESS EXCESS VSS 2}
+        {MEXOUT CONTROL EXCESS VSS 2}
+        {MLEAKX LEAKX VSS VSS 8}
+    } [concat [lrepeat 4 MLEAKX] MEXCESS MEXOUT MEXOUT MEXCESS [lrepeat 4 MLEAKX]]
+    mos MRELEASEN nmos RELEASE STARVED VSS 0.3 0.5
+    mos MRELEASEBN nmos RELEASEB RELEASE VSS 0.6 0.13
+    # sinks into VOUT
+    mos MLEAKD nmos LEAK LEAK VSS 1 1
+    mos MLEAKS nmos VOUT LEAK VSS 1 1 50
+    mos MLEAKTOPD nmos LEAKTOP LEAKTOP VSS 1 1
+    mos MLEAKTOPS nmos VOUT LEAKTOP VSS 1 1 30
+    mos MBLEED nmos VOUT BLEEDGATE VSS 1 2 40
+    group_end nmos
+    junction
+
+    # RSLOW in two units, RHISLOW in eight, RBLEED in four, each with its dummies
+    resistors RSLOWR 55 4
+    strap RSLOWR R1 1 2
+    tap RSLOWR 0 VSS
+    tap RSLOWR 1 CONTROL
+    tap RSLOWR 2 LARGEGATE
+    resistors RHISLOWR 90 10
+    foreach {from to} {1 2 3 4 5 6 7 8} {
+        strap RHISLOWR R1 $from $to
+    }
+    foreach {from to} {2 3 4 5 6 7} {
+        strap RHISLOWR R2 $from $to
+    }
+    tap RHISLOWR 0 VSS
+    tap RHISLOWR 1 HI
+    tap RHISLOWR 8 HISLOW
+    resistors RBLEEDR 75 6
+    foreach {from to} {1 2 3 4} {
+        strap RBLEEDR R1 $from $to
+    }
+    strap RBLEEDR R2 2 3
+    tap RBLEEDR 0 VSS
+    tap RBLEEDR 1 IPASS
+    tap RBLEEDR 4 BLEEDGATE
+    mim CHISLOW HISLOW VSS 18 18
+    mim CBLEED BLEEDGATE VSS 30 30
+    junction
+
+    group_start
+    for {set unit 0} {$unit < 5} {incr unit} {
+        mos MLEAKTOP_$unit pmos LEAKTOP TOP VIN 2 0.13
+    }
+    mos MLEAK pmos LEAK VIN VIN 10 0.13
+    mos MGOFF pmos GATE EN VIN 1 0.13
+    mos MSTARVE pmos STARVED GATE VIN 2 0.13
+    mos MSTARVEOFF pmos STARVED HISLOW VIN 0.3 0.13
+    mos MRELEASEP pmos RELEASE STARVED VIN 1 0.13
+    mos MRELEASEBP pmos RELEASEB RELEASE VIN 0.6 0.13
+    mos MOFFX pmos CONTROL RELEASEB VIN 0.3 1
+    mos MOFFL pmos LARGEGATE RELEASEB VIN 0.3 1
+    mos MLOFF pmos LARGEGATE HISLOW VIN 2 0.13
+    mos MSOFF pmos SENSECAS HISLOW VIN 1 0.13
+    mos MSREF pmos SENSECAS SENSECAS VSNS 0.5 0.13
+    mos MSCAS pmos EXCESS SENSECAS SENSE 4 0.13
+    mos MCCAS_0 pmos CONTROL SENSECAS CTRLDRAIN 4 0.13
+    mos MCCAS_1 pmos CONTROL SENSECAS CTRLDRAIN 4 0.13
+    mirror pmos 4 0.5 {
+        {MLEAKXDIODE LEAKX LEAKX VIN 1}
+        {MLEAKXOUT CONTROL LEAKX VIN 1}
+    }
+    group_end pmos
+    junction
+    power_in_row
+
+    tracks {VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP} \
+        {{IPASS EXCESS SENSECAS CONTROL} {SENSE CTRLDRAIN} VSS VIN *}
+}
+
+# SCHEMATIC SOURCES
+# The devices of a cell as xschem/src describes them, so that a section can take
+# its nets and sizes from there: dict name -> {kind nets w l ng}, in um.
+proc read_cell {cell} {
+    set reader [interp create]
+    $reader eval {
+        set devices {}
+        proc um {value} {
+            string map {u ""} $value
+        }
+        proc ports {args} {}
+        proc note {text} {}
+        proc nmos {name d g s b w l ng why} {
+            lappend ::devices $name [list nmos [list $d $g $s] [um $w] [um $l] $ng]
+        }
+        proc pmos {name d g s b w l ng why} {
+            lappend ::devices $name [list pmos [list $d $g $s] [um $w] [um $l] $ng]
+        }
+        proc rhigh {name p m w l why} {
+            lappend ::devices $name [list rhigh [list $p $m] [um $w] [um $l] 1]
+        }
+        proc cmim {name top bottom w l why} {
+            lappend ::devices $name [list cmim [list $top $bottom] [um $w] [um $l] 1]
+        }
+    }
+    $reader eval [list source xschem/src/$cell.tcl]
+    set devices [$reader eval {set devices}]
+    interp delete $reader
+    return $devices
+}
+
+# A transistor of the source as it stands there: one device, or single-finger
+# units side by side where its strips are too close for a multi-finger device.
+proc device {devices name} {
+    lassign [dict get $devices $name] kind nets w l ng
+    lassign $nets drain gate source
+    set finger [expr {double($w) / $ng}]
+    if {$ng == 1 || $l >= 0.5} {
+        mos $name $kind $drain $gate $source $finger $l $ng
+    } else {
+        for {set unit 0} {$unit < $ng} {incr unit} {
+            mos ${name}_$unit $kind $drain $gate $source $finger $l
+        }
+    }
+}
+
+# A resistor of the source in an array of its own: units of at most the given
+# length, an even number so that both ends lie at the bottom, and a dummy at each end.
+proc resistor {devices name {longest 180.0}} {
+    lassign [dict get $devices $name] kind nets w l
+    lassign $nets first second
+    set units [expr {int(ceil(double($l) / $longest))}]
+    if {$units % 2} {
+        incr units
+    }
+    set array ${name}R
+    resistors $array [expr {round($l / $units * 100) / 100.0}] [expr {$units + 2}]
+    for {set column 1} {$column < $units} {incr column} {
+        strap $array [expr {$column % 2 ? "R1" : "R2"}] $column [expr {$column + 1}]
+    }
+    tap $array 0 VSS
+    tap $array 1 $first
+    tap $array $units $second
+}
+
+# A MIM capacitor of the source. The kit's generator draws at most 30 um a side,
+# so a larger one is drawn as equal square units in parallel, of the same area.
+proc capacitor {devices name} {
+    lassign [dict get $devices $name] kind nets w l
+    if {$w <= 30.0 && $l <= 30.0} {
+        mim $name {*}$nets $w $l
+        return
+    }
+    set units [expr {int(ceil(double($w) * $l / 900.0))}]
+    set side [snap [expr {sqrt(double($w) * $l / $units)}]]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        mim ${name}_$unit {*}$nets $side $side
+    }
+}
+
+# Single-finger units of transistors of the source, each {NAME units}: the
+# units share the device's width, and all have the length l.
+proc source_mirror {devices type l dummy members {order {}}} {
+    set list {}
+    foreach member $members {
+        lassign $member name units
+        lassign [dict get $devices $name] kind nets w length
+        if {$kind ne $type || $length != $l} {
+            error "$name is a $kind of length $length, not a $type of length $l"
+        }
+        lassign $nets drain gate source
+        lappend list [list $name $drain $gate $source $units [snap [expr {double($w) / $units}]]]
+    }
+    mirror $type $dummy $l $list $order
+}
+
+# AMPLIFIER
+# Nets and sizes come from xschem/src/cinreg_amp.tcl; the script chooses the
+# units and their order. NMOS from the left: the IBIAS and NBIAS mirrors, the
+# input pair on one centroid, the cascode about its replica, the sink mirror.
+# The compensation and booster passives in the middle, then the PMOS: the
+# source mirror with its high-range sections, the cascodes, the booster.
+# The range switches and their slow lines close the row at the right.
+set amp [read_cell cinreg_amp]
+
+# RANGE SWITCHES AND SLOW LINES
+# Only names: each device is drawn with the nets and size of the source, and
+# a change of size there needs no change here. A device that is added or
+# renamed goes in one of these lists.
+set amp_switches(nmos) {MCUTN MSWN MOFFN MSWC MOFFC}
+set amp_switches(pmos) {MCUTP MSWP MOFFP MDIODESW MZEROSW MGATESW}
+set amp_slow_resistors {RSLOWHIB RSLOWHI RJOINP RJOINN RJOINC RGATE}
+set amp_slow_capacitors {CSLOWHIB CSLOWHI}
+
+block cinreg_amp {
+    group_start
+    # IBIAS and NBIAS mirrors in 2 um units, one line each
+    source_mirror $amp nmos 4 2 {
+        {MBN 2} {MBN2 1} {MBNT 1} {MTAIL 1} {MBOOSTLOAD 5}
+    } {MBOOSTLOAD MBOOSTLOAD MBN MTAIL MBN2 MBOOSTLOAD MBNT MBN MBOOSTLOAD MBOOSTLOAD}
+    device $amp MLEVELSINK
+    # input pair, common centroid
+    source_mirror $amp nmos 2 4 {{M1 2} {M2 2}} {M1 M2 M2 M1}
+    # cascode about its replica
+    source_mirror $amp nmos 1 4 {{M8 4} {MCASN 1}} {M8 M8 MCASN M8 M8}
+    # sink mirror: M9 and M10 at the centre, their sections interleaved about
+    # them, the cascode bias replica and its section at the ends
+    source_mirror $amp nmos 20 4 {
+        {M9 1} {M10 1} {M9H 3} {M10H 3} {MCASBASE 1} {MCASBASEH 1}
+    } {MCASBASEH M9H M10H M9H M9 M10 M10H M9H M10H MCASBASE}
+    group_end nmos
+    junction
+
+    # booster zero and compensation
+    resistor $amp RZERO
+    resistor $amp RZEROH
+    foreach name {CLEVEL CB1 CGATE CZERO} {
+        capacitor $amp $name
+    }
+    junction
+
+    group_start
+    # source mirror: M3 and M4 at the centre with the low-range references,
+    # their sections interleaved about them, the other sections at the ends
+    source_mirror $amp pmos 10 2.5 {
+        {MBP 1} {M3 1} {M4 1} {MCASFEED 1} {MTOPSRC 1} {MBPT 1}
+        {MBPH 1} {M3H 5} {M4H 5} {MCASFEEDH 1} {MTOPSRCH 1} {MBPTH 2}
+    } {MBPH MCASFEEDH MBPTH M3H M4H M3H M4H M3H MBPT MCASFEED M3 MBP M4 MTOPSRC
+        M4H M3H M4H M3H M4H MBPTH MTOPSRCH}
+    # cascodes, common centroid, the top replica between them
+    source_mirror $amp pmos 0.5 4 {{M5 2} {M6 2} {MTOP 1}} {M5 M6 MTOP M6 M5}
+    # booster at the centre of its level diode
+    source_mirror $amp pmos 0.25 4 {{MLEVEL 8} {MBOOST 1}} \
+        [concat [lrepeat 4 MLEVEL] MBOOST [lrepeat 4 MLEVEL]]
+    group_end pmos
+    junction
+
+    # range switches
+    foreach type {nmos pmos} {
+        group_start
+        foreach name $amp_switches($type) {
+            device $amp $name
+        }
+        group_end $type
+    }
+    junction
+    foreach name $amp_slow_resistors {
+        resistor $amp $name 125.0
+    }
+    foreach name $amp_slow_capacitors {
+        capacitor $amp $name
+    }
+
+    tracks {VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP} \
+        {{FOLDL FOLDR TAIL} {SINKL SINKR VCASN CASBASE} VSS VIN *} 1
 }
 
 # CORE
-# Blocks side by side for now. The amplifier and the pass stage join as blocks of
-# their own above, and the core's wiring and port labels come with them.
-load cinreg_core
-set x 0.0
-foreach cell {cinreg_bias cinreg_divider} {
-    box values ${x}um 0um ${x}um 0um
-    getcell $cell
-    set x [expr {[lindex [select bbox] 2] + 20.0}]
-    select clear
+# The pass stage at the bottom, the amplifier above it and the bias at the top,
+# their left edges on one line. Every net between blocks has a Metal5 column in
+# a channel at their left, and each port reaches its column on a straight
+# Metal4 stub (the divider's, left of the channel, on Metal3 and Metal4).
+# VIN and VOUT are labelled on the pass stage's straps, the other ports at the
+# foot of their columns.
+if {[info exists env(CINREG_ONLY)]} {
+    quit -noprompt
 }
+
+# Places a block with its lower left corner at x y and returns its offset.
+proc core_place {cell x y} {
+    global blockbox offset
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    lassign [select bbox] left bottom
+    select clear
+    lassign $blockbox($cell) own_left own_bottom
+    set offset($cell) [list [expr {$left - $own_left}] [expr {$bottom - $own_bottom}]]
+}
+
+# A block's port in the core's coordinates: {x y layer}, one for each label.
+proc core_ports {cell net} {
+    global portplaces offset
+    lassign $offset($cell) dx dy
+    if {![info exists portplaces($cell,$net)]} {
+        puts "core: $cell has no port $net"
+        return {}
+    }
+    lmap place $portplaces($cell,$net) {
+        lassign $place x y layer
+        list [snap [expr {$x + $dx}]] [snap [expr {$y + $dy}]] $layer
+    }
+}
+
+# Core nets and the block ports on them, in the channel's order from the left.
+# VSS and VIN stand between the quiet nets and the switching ones.
+set core_nets {
+    VSS   {cinreg_bias VSS cinreg_amp VSS cinreg_pass VSS cinreg_divider VSS}
+    FB    {cinreg_amp FB cinreg_divider FB}
+    VREF  {cinreg_amp VREF}
+    VSNS  {cinreg_amp VSNS cinreg_pass VSNS cinreg_divider VSNS}
+    GATE  {cinreg_amp GATE cinreg_pass GATE}
+    TOP   {cinreg_amp TOP cinreg_pass TOP}
+    BOOST {cinreg_amp BOOST cinreg_amp CASR}
+    IAMP  {cinreg_bias IAMP cinreg_amp IBIAS}
+    IPASS {cinreg_bias IPASS cinreg_pass IPASS}
+    VIN   {cinreg_bias VIN cinreg_amp VIN cinreg_pass VIN}
+    HI    {cinreg_bias HI cinreg_amp HI cinreg_pass HI}
+    HIB   {cinreg_bias HIB cinreg_amp HIB}
+    EN    {cinreg_bias EN cinreg_pass EN}
+    RANGE {cinreg_bias RANGE}
+}
+set core_labels {VSS VREF VSNS EN RANGE}
+
+load cinreg_core
+set current cinreg_core
+lassign $blockbox(cinreg_divider) left bottom right top
+set divider_width [expr {$right - $left}]
+set channel [expr {$divider_width + 4.0}]
+set pitch 2.0
+set stack [expr {$channel + $pitch * [dict size $core_nets] + 4.0}]
+
+set y 0.0
+foreach cell {cinreg_pass cinreg_amp cinreg_bias} {
+    core_place $cell $stack $y
+    lassign $blockbox($cell) left bottom right top
+    set height($cell) [expr {$top - $bottom}]
+    set base($cell) $y
+    set y [expr {$y + $top - $bottom + 12.0}]
+}
+# the divider beside the amplifier, its feedback at the height of the pair
+core_place cinreg_divider 0.0 $base(cinreg_amp)
+
+set index 0
+foreach {net members} $core_nets {
+    set column [expr {$channel + 2.0 + $pitch * $index}]
+    set levels {}
+    foreach {cell port} $members {
+        foreach place [core_ports $cell $port] {
+            lassign $place x y layer
+            if {$cell ne "cinreg_divider"} {
+                wire metal4 0.3 $column $y $x $y
+                via $column $y 4 5 0.4
+            } elseif {$layer eq "metal4"} {
+                wire metal4 0.3 $x $y $column $y
+                via $column $y 4 5 0.4
+            } else {
+                # under the divider's Metal4, on Metal3
+                set level [string index $layer end]
+                via $x $y $level 3 0.4
+                wire metal3 0.3 $x $y $column $y
+                via $column $y 3 5 0.4
+            }
+            lappend levels $y
+        }
+    }
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    if {$net in $core_labels} {
+        set low [expr {min($low, -6.0)}]
+        port_label $net metal5 $column $low 0.6
+    }
+    wire metal5 0.6 $column $low $column $high
+    incr index
+}
+
+# VIN and VOUT on the pass stage's straps, in the top cell
+lassign $offset(cinreg_pass) dx dy
+foreach net {VIN VOUT} {
+    lassign [dict get $straps(cinreg_pass) $net] edge low high
+    port_label $net metal5 [expr {$edge + $dx + 2.5}] [expr {($low + $high) / 2.0 + $dy}] 2.0
+}
+
 select top cell
 gds write $out/cinreg_core.gds
 
