@@ -11,7 +11,10 @@ rref vref_src vref 50k
 ren en vin 10k
 vrange range_src 0 {range*vdd}
 rrange range_src range 10k
-xdut vin 0 vout vout vref en range cinreg
+* cinreg as its core and output capacitor, so that the core's inner nets
+* are reached as xcore.n in the schematic and in the extracted core
+xcore vin 0 vout vout vref en range cinreg_core
+xcout vout 0 cinreg_cout
 iload vout 0 {load}
 
 .control
@@ -35,8 +38,8 @@ while index < length(ranges)
   alterparam load = $&l
   reset
   op
-  let bias = v(xdut.xcore.iamp)
-  let hi = v(xdut.xcore.hi)
+  let bias = v(xcore.iamp)
+  let hi = v(xcore.hi)
   let running = 1
   if bias < 0.1
     let running = 0

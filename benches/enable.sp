@@ -14,7 +14,10 @@ ven en_src 0 pwl(0 0 5u 0 5.1u {vdd})
 ren en_src en 10k
 vrange range_src 0 {range*vdd}
 rrange range_src range 10k
-xdut vin 0 vout vout vref en range cinreg
+* cinreg as its core and output capacitor, so that the core's inner nets
+* are reached as xcore.n in the schematic and in the extracted core
+xcore vin 0 vout vout vref en range cinreg_core
+xcout vout 0 cinreg_cout
 rload vout 0 {rload}
 btemp celsius 0 v = temper
 
@@ -22,7 +25,7 @@ btemp celsius 0 v = temper
 * rises. Figures go to guard.txt for meas/guard.tcl.
 .control
 set num_threads=1
-save v(vout) v(vin) v(celsius) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
+save v(vout) v(vin) v(celsius) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
 
 * Each run: range, load resistor (5 uA or full load at 0.8 V).
 compose ranges values 0 0 1 1
@@ -41,7 +44,7 @@ foreach name $names
     echo temp $&temperature > guard.txt
   end
   set line = ( point $name )
-  foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+  foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
     meas tran probe find v($node) at=59.9u
     set line = ( $line $&probe )
     unlet probe

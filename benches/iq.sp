@@ -12,7 +12,10 @@ rref vref_src vref 50k
 ren en vin 10k
 brange range_src 0 v = {range} * v(vin)
 rrange range_src range 10k
-xdut vin 0 vout vout vref en range cinreg
+* cinreg as its core and output capacitor, so that the core's inner nets
+* are reached as xcore.n in the schematic and in the extracted core
+xcore vin 0 vout vout vref en range cinreg_core
+xcout vout 0 cinreg_cout
 iload vout 0 5u
 
 * The supply current is taken from a transient, since a failed op could

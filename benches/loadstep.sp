@@ -11,7 +11,10 @@ rref vref_src vref 50k
 ren en vin 10k
 vrange range_src 0 pwl(0 {vdd*trange} 20u {vdd*trange} 20.1u {vdd})
 rrange range_src range 10k
-xdut vin 0 vout vout vref en range cinreg
+* cinreg as its core and output capacitor, so that the core's inner nets
+* are reached as xcore.n in the schematic and in the extracted core
+xcore vin 0 vout vout vref en range cinreg_core
+xcout vout 0 cinreg_cout
 btemp celsius 0 v = temper
 
 * LOAD: 0.1 MA, UP AT 40 US, DOWN AT 61 US
@@ -21,7 +24,7 @@ iload vout 0 pwl(0 100u 40u 100u 41u 10m 61u 10m 62u 100u)
 * only when the loop had gain at the points that it names.
 .control
 set num_threads=1
-save v(vout) v(vin) v(celsius) v(xdut.xcore.hi) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
+save v(vout) v(vin) v(celsius) v(xcore.hi) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
 
 * SETTLED HIGH RANGE
 alterparam trange = 1
@@ -37,7 +40,7 @@ let index = 0
 foreach point $points
   let instant = instants[index]
   set line = ( point $point )
-  foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+  foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
     meas tran probe find v($node) at=$&instant
     set line = ( $line $&probe )
     unlet probe
@@ -53,7 +56,7 @@ meas tran vlowest min v(vout) from=40u to=61u
 meas tran vloaded avg v(vout) from=58u to=61u
 meas tran vpeak max v(vout) from=61u to=80u
 meas tran vreleased avg v(vout) from=75u to=80u
-meas tran hion find v(xdut.xcore.hi) at=39u
+meas tran hion find v(xcore.hi) at=39u
 
 * Settling runs from the start of the edge to the last sample outside 1 %
 * of the final value, searched back from the end of the high-load span.
@@ -94,7 +97,7 @@ alterparam trange = 0
 reset
 tran 5n 80u
 set line = ( point early )
-foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
   meas tran probe find v($node) at=39.9u
   set line = ( $line $&probe )
   unlet probe

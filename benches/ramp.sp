@@ -8,7 +8,10 @@ vref vref_src 0 0.6
 rref vref_src vref 50k
 ren en vin 10k
 rrange vin range 10k
-xdut vin 0 vout vout vref en range cinreg
+* cinreg as its core and output capacitor, so that the core's inner nets
+* are reached as xcore.n in the schematic and in the extracted core
+xcore vin 0 vout vout vref en range cinreg_core
+xcout vout 0 cinreg_cout
 btemp celsius 0 v = temper
 
 * LOAD: RAMP FROM 20 US, HOLDS OF 60 US
@@ -18,7 +21,7 @@ iload vout 0 pwl(0 20u 20u 20u 70u 1m 130u 1m 180u 20u)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(celsius) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
+save v(vout) v(vin) v(celsius) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
 tran 5n 240u
 set wr_vecnames
 set wr_singlescale
@@ -28,7 +31,7 @@ wrdata ramp.txt v(vout)
 let temperature = v(celsius)[0]
 echo temp $&temperature > guard.txt
 set line = ( point before )
-foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
   meas tran probe find v($node) at=19.9u
   set line = ( $line $&probe )
   unlet probe

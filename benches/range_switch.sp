@@ -16,7 +16,10 @@ ren en vin 10k
 vlevel level 0 pwl(0 {first} 20u {first} 20.1u 0 60u 0 60.1u 1 160u 1 160.1u 0 200u 0 200.1u 1)
 brange range_src 0 v = v(level) * v(vin)
 rrange range_src range 10k
-xdut vin 0 vout vout vref en range cinreg
+* cinreg as its core and output capacitor, so that the core's inner nets
+* are reached as xcore.n in the schematic and in the extracted core
+xcore vin 0 vout vout vref en range cinreg_core
+xcout vout 0 cinreg_cout
 iload vout 0 100u
 btemp celsius 0 v = temper
 
@@ -24,7 +27,7 @@ btemp celsius 0 v = temper
 * other edge and no supply move. Figures go to guard.txt for meas/guard.tcl.
 .control
 set num_threads=1
-save v(vout) v(vin) v(celsius) v(xdut.xcore.xamp.foldr) v(xdut.xcore.gate) v(xdut.xcore.xamp.sinkr)
+save v(vout) v(vin) v(celsius) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
 
 * HIGH-RANGE START, BOTH DIRECTIONS AT EACH END OF THE SUPPLY RANGE
 alterparam first = 1
@@ -40,7 +43,7 @@ foreach name $names
   let before = edge - 1u
   let after = edge + 40u
   set line = ( point $name )
-  foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+  foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
     meas tran probe find v($node) at=$&before
     set line = ( $line $&probe )
     unlet probe
@@ -60,7 +63,7 @@ alterparam first = 0
 reset
 tran 10n 100u
 set line = ( point first_rise )
-foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
   meas tran probe find v($node) at=59u
   set line = ( $line $&probe )
   unlet probe

@@ -11,7 +11,10 @@ rref vref_src vref 50k
 ren en vin 10k
 vrange range_src 0 {range*vdd}
 rrange range_src range 10k
-xdut vin 0 vout vsns vref en range cinreg
+* cinreg as its core and output capacitor, so that the core's inner nets
+* are reached as xcore.n in the schematic and in the extracted core
+xcore vin 0 vout vsns vref en range cinreg_core
+xcout vout 0 cinreg_cout
 iload vout 0 {load}
 
 * PROBE
@@ -43,8 +46,8 @@ foreach name $names
     let temperature = v(celsius)
     echo temp $&temperature > guard.txt
   end
-  let bias = v(xdut.xcore.iamp)
-  let hi = v(xdut.xcore.hi)
+  let bias = v(xcore.iamp)
+  let hi = v(xcore.hi)
   let ok = 1
   if bias < 0.1
     let ok = 0
@@ -62,7 +65,7 @@ foreach name $names
   echo needs fu_{$name}_hz $name >> guard.txt
   if ok = 1
     set line = ( point $name )
-    foreach node vin vout xdut.xcore.xamp.foldr xdut.xcore.gate xdut.xcore.xamp.sinkr
+    foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
       let probe = v($node)
       set line = ( $line $&probe )
     end
