@@ -1,38 +1,17 @@
 * cinreg booster loop gain by Tian's probe between BOOST and CASR
 
+.include spice/cinreg.spice
+
 * CORE WITH THE BOOSTER LOOP OPEN
 * As spice/cinreg_core.spice and spice/cinreg.spice, with the amplifier's
-* BOOST and CASR brought out rather than joined.
+* BOOST and CASR brought out rather than joined. The blocks are each drawn
+* and extracted, but the wiring between them is not in this bench.
 .subckt cinreg_open VIN VSS VOUT VSNS VREF EN RANGE BOOST CASR
 xbias VIN VSS EN RANGE HI HIB IAMP IPASS cinreg_bias
 xamp VIN VSS VREF FB VSNS GATE IAMP HI HIB BOOST CASR TOP cinreg_amp
 xpass VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP cinreg_pass
 xdivider VSNS FB VSS cinreg_divider
-xwire_gate GATE VSS cparasitic c=20f
-xwire_fb FB VSS cparasitic c=20f
-xwire_iamp IAMP VSS cparasitic c=20f
-xwire_ipass IPASS VSS cparasitic c=20f
-xwire_hi HI VSS cparasitic c=20f
-xwire_top TOP VSS cparasitic c=20f
-xwire_large LARGEGATE VSS cparasitic c=200f
-xwire_out VOUT VSS cparasitic c=200f
-xwire_sense VSNS VSS cparasitic c=20f
-xcout1 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout2 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout3 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout4 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout5 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout6 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout7 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout8 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout9 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout10 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout11 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout12 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout13 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout14 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout15 VOUT VSS cap_cmim w=45.6u l=45.6u
-xcout16 VOUT VSS cap_cmim w=45.6u l=45.6u
+xcout VOUT VSS cinreg_cout
 .ends cinreg_open
 
 .param range=0 load=5u

@@ -239,3 +239,26 @@ The range-switched sections of the revised amplifier failed
 - Fix: the tail, the level sink and the booster load are mirrored from the
   source line with its sections (MBPT, MBPTH, MBNT), so the pair never
   draws more than the sources give, and MBPH is cut at its drain at once.
+
+Refused figure read as a met row
+--------------------------------
+
+- Symptom: at ss -40 C the low range of the drawn core did not start (VOUT
+  0.3 mV), yet ``regulate`` reported vout_drawn as met.
+- Cause: the guard withheld the low-range figure and exited 0, so the row
+  was judged on the high-range value alone.
+- Fix: the guard exits 1 after printing the rest whenever it refuses or
+  withholds a figure, so every row of that bench fails at that corner.
+  The guard's tcltest cases of several points now expect that status.
+
+Drawn core faults
+-----------------
+
+- Magic writes rhigh and rppd without pSD the second time it writes a cell
+  in one session, which broke LVS of the core. ``layout/rhigh_marks.py``
+  adds it back.
+- The kit's MIM generator stops at 30 um a side, so CZERO, CSLOWHI and
+  CSLOWHIB are drawn as two equal units in parallel, which LVS merges.
+- The benches probed inner nets as ``xdut.xcore.*``, which does not reach
+  the flat extracted netlist. The benches now place the core and the
+  output capacitor (``cinreg_cout``) side by side.

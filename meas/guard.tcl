@@ -180,7 +180,9 @@ proc guard::run {command} {
 # A figure is printed only when every point that it names passes the check;
 # otherwise a 'guard:' line says why. A figure of COMMAND that no 'needs'
 # line covers is withheld. A garbled file or a failed COMMAND prints no
-# figure at all and exits 1.
+# figure at all and exits 1. A refused or withheld figure also exits 1,
+# after the rest are printed, because a row judged on its other values
+# would read as met.
 proc guard::main {arguments} {
     if {[lindex $arguments 0] eq "-file"} {
         if {[llength $arguments] < 2} {
@@ -238,6 +240,9 @@ proc guard::main {arguments} {
         return 1
     }
     puts [join $lines \n]
+    if {[lsearch -glob $lines "guard: *"] >= 0} {
+        return 1
+    }
     return 0
 }
 

@@ -52,13 +52,13 @@ proc guard {text} {
 proc judge {temp vin vout foldr gate sinkr} {
     set path [guard "temp $temp\npoint before $vin $vout $foldr $gate $sinkr\nfigure step_mv 12.5 before\n"]
     lassign [measure -file $path] status figures message refused
-    if {$status != 0 || $message ne ""} {
+    if {$message ne ""} {
         return "status $status: $message"
     }
-    if {[dict exists $figures step_mv] && [dict get $figures step_mv] eq "12.5" && $refused eq {}} {
+    if {$status == 0 && [dict exists $figures step_mv] && [dict get $figures step_mv] eq "12.5" && $refused eq {}} {
         return pass
     }
-    if {[dict size $figures] == 0 && $refused eq {step_mv}} {
+    if {$status == 1 && [dict size $figures] == 0 && $refused eq {step_mv}} {
         return refused
     }
     return "figures $figures, refused $refused"
@@ -144,19 +144,19 @@ test guard-first-fails {two points, the first refused: only the second's figure}
     set path [guard "temp 27\npoint a 1.2 0.700 1.0 0.6 0.2\npoint b 1.2 0.800 1.0 0.6 0.2\nfigure x_mv 3 a\nfigure y_mv 4 b\n"]
     lassign [measure -file $path] status figures message refused
     list $status $figures $refused
-} -result {0 {y_mv 4} x_mv}
+} -result {1 {y_mv 4} x_mv}
 
 test guard-last-fails {two points, the second refused: only the first's figure} -body {
     set path [guard "temp 27\npoint a 1.2 0.800 1.0 0.6 0.2\npoint b 1.2 0.700 1.0 0.6 0.2\nfigure x_mv 3 a\nfigure y_mv 4 b\n"]
     lassign [measure -file $path] status figures message refused
     list $status $figures $refused
-} -result {0 {x_mv 3} y_mv}
+} -result {1 {x_mv 3} y_mv}
 
 test guard-final-fails {settling needs the point before and the final one} -body {
     set path [guard "temp 27\npoint before 1.2 0.800 1.0 0.6 0.2\npoint final 1.2 0.800 1.0 0.95 0.2\nfigure undershoot_mv 30 before\nfigure settle_us 1.2 before final\n"]
     lassign [measure -file $path] status figures message refused
     list $status $figures $refused
-} -result {0 {undershoot_mv 30} settle_us}
+} -result {1 {undershoot_mv 30} settle_us}
 
 test guard-repeated-name {one name printed for each of its points, in order} -body {
     set path [guard "temp 27\npoint a 1.2 0.800 1.0 0.6 0.2\npoint b 1.2 0.700 1.0 0.6 0.2\npoint c 1.2 0.800 1.0 0.6 0.2\nfigure step_mv 5 a\nfigure step_mv 6 b\nfigure step_mv 7 c\n"]
@@ -168,7 +168,7 @@ test guard-unrecorded-point {a figure naming a point that was not recorded is re
     set path [guard "temp 27\npoint a 1.2 0.800 1.0 0.6 0.2\nfigure x_mv 3 a\nfigure y_mv 4 nowhere\n"]
     lassign [measure -file $path] status figures message refused
     list $status $figures $refused
-} -result {0 {x_mv 3} y_mv}
+} -result {1 {x_mv 3} y_mv}
 
 # MEASUREMENT UNDER THE GUARD
 set fake [file join $scratch fake.tcl]
@@ -178,13 +178,13 @@ test guard-command {figures of a command, each under its own point} -body {
     set path [guard "temp 27\npoint a 1.2 0.800 1.0 0.6 0.2\npoint b 1.2 0.800 1.0 0.95 0.2\nneeds *_a_* a\nneeds *_b_* b\nneeds ring_mv a b\n"]
     lassign [measure -file $path [info nameofexecutable] $fake 0] status figures message refused
     list $status $figures $refused
-} -result {0 {pm_a_deg 50.1 fu_a_hz 1e5} {pm_b_deg ring_mv}}
+} -result {1 {pm_a_deg 50.1 fu_a_hz 1e5} {pm_b_deg ring_mv}}
 
 test guard-command-uncovered {a command figure that no 'needs' line covers is withheld} -body {
     set path [guard "temp 27\npoint a 1.2 0.800 1.0 0.6 0.2\nneeds *_a_* a\n"]
     lassign [measure -file $path [info nameofexecutable] $fake 0] status figures message refused
     list $status $figures $refused
-} -result {0 {pm_a_deg 50.1 fu_a_hz 1e5} {pm_b_deg ring_mv}}
+} -result {1 {pm_a_deg 50.1 fu_a_hz 1e5} {pm_b_deg ring_mv}}
 
 test guard-command-fails {a command that fails: no figure at all} -body {
     set path [guard "temp 27\npoint a 1.2 0.800 1.0 0.6 0.2\nfigure x_mv 3 a\nneeds * a\n"]
