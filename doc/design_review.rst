@@ -139,7 +139,68 @@ Second review
      - pm_high_150u, pm_high_200u, pm_high_1m, ramp_sustained_ripple
    * - 6
      - The folded loads can't stay in strong inversion in both ranges.
-     - Held and still open. Only the cascode bias has a RANGE-switched
-       section. The sources and sinks are not split yet, and the mismatch
-       rows miss by a wide margin.
-     - vout_low_mismatch, vout_high_mismatch (pending)
+     - Held. The folded sources, the sinks, the cascode bias, the tail
+       bias and the top replica each have a high-range section of nine
+       units on a gate line of its own, which RJOIN joins to the main
+       line or holds at the rail, so every device keeps its density in
+       both ranges.
+     - range_switch (every corner); vout_low_mismatch, vout_high_mismatch
+
+Revision review
+---------------
+
+The revision after the first landing was reviewed as a plan, by hand, and
+five more findings held. The runs named below are those of ``signoff run
+signoff/cinreg.toml`` on the extracted core at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - Outcome
+     - Covered by
+   * - 11
+     - The light-load margins ask for gm4 of about 6 gm1 whatever Cb is.
+       Bought with fold current, that lets the PMOS sources weigh 7 to 25
+       at the input, and the offset can't close.
+     - The output-side cascode M6 is a regulated cascode. MBOOST, gated
+       from FOLDR through the MLEVEL diode, drives its gate, so the fold
+       current stays near the pair current. The booster's loop is probed
+       on its own between BOOST and CASR.
+     - vout_low_mismatch and vout_high_mismatch (30 samples at every
+       corner); project rows booster_margin_low_light, _low_full,
+       _high_light, _high_full
+   * - 12
+     - The top of the amplifier's swing was sized at the wrong case. At
+       ff 85 C, 1.32 V, low range, 5 uA, MPS passes some 46 uA with its
+       gate at the top, and the loop sat at its rail.
+     - MPS's gate reaches the top of the swing only through the output
+       branch's saturation margin, and a sink on VOUT takes the
+       difference between a replica at TOP (the amplifier's replica of
+       its fold nodes) and a replica of MPS.
+     - ``accuracy`` vout_high at ff_85c_1v32 and 1.32 V, with mismatch;
+       ``iq`` iq_low at typical
+   * - 13
+     - The replica that drives MPL had its gate after RSLOW, inside a
+       two-pole local loop that crossed near 1.9 MHz at 150 uA.
+     - The replica's gate is tied to X, the drain of the excess sink's
+       cascode, and RSLOW lies only between X and MPL's gate.
+     - project rows pm_high_150u, pm_high_200u, pm_high_1m; ``ramp``
+   * - 14
+     - The bench guard as first written failed ``enable`` at every corner
+       and passed a loop stuck at its rail.
+     - The guard (``meas/guard.tcl``) judges VOUT in the band and GATE 30
+       mV inside the output branch's saturated swing before each event,
+       and the final state of start-up benches. A refused figure fails
+       every row of its bench at that corner.
+     - every guarded bench; tcltest cases of the guard, including a
+       rail-bound loop
+   * - 15
+     - The ringing measure first proposed read a sustained 300 kHz ring
+       at 0.14 of its size.
+     - The locked ringing measure stays. The project's ripple row averages
+       over 20 us at the end of each hold.
+     - ramp_ringing, ramp_sustained_ripple; a tcltest case of a 300 kHz
+       ring
