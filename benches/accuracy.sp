@@ -3,19 +3,18 @@
 .include spice/cinreg_core.spice
 .include spice/cinreg.spice
 
-.param range=0 load=5u
-
 vin vin 0 {vdd}
 vref vref_src 0 0.6
 rref vref_src vref 50k
 ren en vin 10k
-vrange range_src 0 {range*vdd}
+vlevel level 0 0
+brange range_src 0 v = v(level) * v(vin)
 rrange range_src range 10k
 * cinreg as its core and output capacitor, so that the core's inner nets
 * are reached as xcore.n in the schematic and in the extracted core
 xcore vin 0 vout vout vref en range cinreg_core
 xcout vout 0 cinreg_cout
-iload vout 0 {load}
+iload vout 0 5u
 
 .control
 set num_threads=1
@@ -34,9 +33,8 @@ let index = 0
 while index < length(ranges)
   let r = ranges[index]
   let l = loads[index]
-  alterparam range = $&r
-  alterparam load = $&l
-  reset
+  alter vlevel dc = $&r
+  alter iload dc = $&l
   op
   let bias = v(xcore.iamp)
   let hi = v(xcore.hi)
