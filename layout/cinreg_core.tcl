@@ -257,9 +257,10 @@ proc spread {members} {
     return $order
 }
 
-# Single-finger units of several transistors, spread evenly or in the order
-# given, a dummy at each end. Each member is {name drain gate source fingers},
-# with the unit's own width after the fingers where it differs from w.
+# Units of several transistors, spread evenly or in the order given, a dummy
+# at each end. Each member is {name drain gate source fingers}, with the unit's
+# own width after the fingers where it differs from w, and after that the
+# unit's own number of strips where it has more than one.
 proc mirror {type w l members {order {}}} {
     global row
     set rail [expr {$type eq "nmos" ? "VSS" : "VIN"}]
@@ -289,14 +290,17 @@ proc mirror {type w l members {order {}}} {
     # face each other with the same net and their drops do not couple.
     set flip 0
     foreach name $order {
-        lassign [lsearch -inline -index 0 $members $name] name drain gate source fingers width
+        lassign [lsearch -inline -index 0 $members $name] name drain gate source fingers width strips
         if {$width eq ""} {
             set width $w
+        }
+        if {$strips eq ""} {
+            set strips 1
         }
         if {$flip} {
             lassign [list $source $drain] drain source
         }
-        mos ${name}_$row(placed,$name) $type $drain $gate $source $width $l 1 [lsearch $gates $gate]
+        mos ${name}_$row(placed,$name) $type $drain $gate $source $width $l $strips [lsearch $gates $gate]
         incr row(placed,$name)
         set flip [expr {!$flip}]
     }
@@ -428,15 +432,18 @@ proc mim {name top bottom w l} {
 }
 
 # Tracks, the links between them, the block's ring and its port labels. With
-# guard 1 an n-well ring tied to VIN stands outside the substrate ring.
-proc tracks {ports order {guard 0}} {
+# guard 1 an n-well ring tied to VIN stands outside the substrate ring. A port
+# named in inner, with its band, keeps its track to its own pins and is
+# labelled at the track's left end, for a join of the core over the blocks.
+proc tracks {ports order {guard 0} {inner {}}} {
     global row
     lassign $row(extent) left bottom right top
     set lower_top [expr {$row(bottom) - 3.0}]
     set upper_bottom [expr {$row(top) + 3.0}]
     set edge [expr {$left - 2.0}]
     # Tracks go out from the row in the order of the groups given, busiest net
-    # first within a group. A "*" group stands for every net not named.
+    # first within a group. A "*" group stands for every net not named, and a
+    # "-" group for an empty track between the nets on either side of it.
     set named [concat {*}[lsearch -all -inline -not -exact $order *]]
     foreach band {lower upper} {
         set counts {}
@@ -445,24 +452,36 @@ proc tracks {ports order {guard 0}} {
         }
         set busiest [dict keys [lsort -stride 2 -index 1 -integer -decreasing $counts]]
         set nets($band) {}
+        set sequence {}
         foreach group $order {
+            if {$group eq "-"} {
+                if {[llength $sequence] && [lindex $sequence end] ne "-"} {
+                    lappend sequence -
+                }
+                continue
+            }
             foreach net $busiest {
                 if {($group eq "*" && $net ni $named) || $net in $group} {
                     lappend nets($band) $net
+                    lappend sequence $net
                 }
             }
         }
+        if {[lindex $sequence end] eq "-"} {
+            set sequence [lrange $sequence 0 end-1]
+        }
+        set places($band) $sequence
     }
 
     # a 2 um pitch keeps the coupling between long neighbours to a few fF
     set index 0
-    foreach net $nets(lower) {
+    foreach net $places(lower) {
         set track(lower,$net) [expr {$lower_top - 2.0 * $index}]
         incr index
     }
     set lowest [expr {$lower_top - 2.0 * $index}]
     set index 0
-    foreach net $nets(upper) {
+    foreach net $places(upper) {
         set track(upper,$net) [expr {$upper_bottom + 2.0 * $index}]
         incr index
     }
@@ -514,11 +533,26 @@ proc tracks {ports order {guard 0}} {
         lappend span(upper,$net) $link
     }
 
+    # A port's track runs out to the left edge in one band only, the one that
+    # reaches further left, and the other ends at its link. The rails run out
+    # in both, for the ring's ties.
+    foreach net $ports {
+        if {[dict exists $inner $net]} {
+            set out($net) [dict get $inner $net]
+            continue
+        }
+        set out($net) [expr {[info exists track(lower,$net)] ? "lower" : "upper"}]
+        if {$net ni {VSS VIN} && [info exists track(lower,$net)] && [info exists track(upper,$net)]
+                && [tcl::mathfunc::min {*}$span(upper,$net)] < [tcl::mathfunc::min {*}$span(lower,$net)]} {
+            set out($net) upper
+        }
+    }
+
     # tracks, each port's out to the left edge
     foreach band {lower upper} {
         foreach net $nets($band) {
             set xs $span($band,$net)
-            if {$net in $ports} {
+            if {$net in $ports && ![dict exists $inner $net] && ($band eq $out($net) || $net in {VSS VIN})} {
                 lappend xs $edge
             }
             # at least 0.5 um long, for the Metal4 area (M4.d)
@@ -564,11 +598,11 @@ proc tracks {ports order {guard 0}} {
 
     # port labels
     foreach net $ports {
-        if {[info exists track(lower,$net)]} {
-            port_label $net metal4 $edge $track(lower,$net) 0.5
-        } else {
-            port_label $net metal4 $edge $track(upper,$net) 0.5
+        set x $edge
+        if {[dict exists $inner $net]} {
+            set x [tcl::mathfunc::min {*}$span($out($net),$net)]
         }
+        port_label $net metal4 $x $track($out($net),$net) 0.5
     }
 }
 
@@ -1097,7 +1131,7 @@ block cinreg_pass {
     power_in_row
 
     tracks {VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP} \
-        {{IPASS EXCESS SENSECAS CONTROL} {SENSE CTRLDRAIN} VSS VIN *}
+        {{IPASS EXCESS SENSECAS CONTROL} {SENSE CTRLDRAIN} VSS VIN *} 0 {GATE upper}
 }
 
 # SCHEMATIC SOURCES
@@ -1180,18 +1214,28 @@ proc capacitor {devices name} {
     }
 }
 
-# Single-finger units of transistors of the source, each {NAME units}: the
-# units share the device's width, and all have the length l.
+# Units of transistors of the source, each {NAME units}, all of the length l.
+# The units share the device's fingers, so that every finger has the width it
+# has in the source. The model's narrow-width terms make a 2 um finger differ
+# from half of a 4 um one, and the bias and fold levels move with them. A
+# member {NAME units merged} has its fingers merged into units of w/units.
 proc source_mirror {devices type l dummy members {order {}}} {
     set list {}
     foreach member $members {
-        lassign $member name units
-        lassign [dict get $devices $name] kind nets w length
+        lassign $member name units merged
+        lassign [dict get $devices $name] kind nets w length ng
         if {$kind ne $type || $length != $l} {
             error "$name is a $kind of length $length, not a $type of length $l"
         }
         lassign $nets drain gate source
-        lappend list [list $name $drain $gate $source $units [snap [expr {double($w) / $units}]]]
+        if {$merged eq "merged"} {
+            lappend list [list $name $drain $gate $source $units [snap [expr {double($w) / $units}]]]
+            continue
+        }
+        if {$ng % $units} {
+            error "$name has $ng fingers, which $units units cannot share"
+        }
+        lappend list [list $name $drain $gate $source $units [snap [expr {double($w) / $ng}]] [expr {$ng / $units}]]
     }
     mirror $type $dummy $l $list $order
 }
@@ -1216,44 +1260,52 @@ set amp_slow_capacitors {CSLOWHIB CSLOWHI}
 
 block cinreg_amp {
     group_start
-    # IBIAS and NBIAS mirrors in 2 um units, one line each
+    # IBIAS and NBIAS mirrors, one line each
     source_mirror $amp nmos 4 2 {
-        {MBN 2} {MBN2 1} {MBNT 1} {MTAIL 1} {MBOOSTLOAD 5}
-    } {MBOOSTLOAD MBOOSTLOAD MBN MTAIL MBN2 MBOOSTLOAD MBNT MBN MBOOSTLOAD MBOOSTLOAD}
+        {MBN 1} {MBN2 1} {MBNT 1} {MTAIL 1} {MBOOSTLOAD 1}
+    } {MBN MTAIL MBOOSTLOAD MBNT MBN2}
     device $amp MLEVELSINK
     # input pair, common centroid
     source_mirror $amp nmos 2 4 {{M1 2} {M2 2}} {M1 M2 M2 M1}
-    # cascode about its replica
-    source_mirror $amp nmos 1 4 {{M8 4} {MCASN 1}} {M8 M8 MCASN M8 M8}
     # sink mirror: M9 and M10 at the centre, their sections interleaved about
     # them, the cascode bias replica and its section at the ends
     source_mirror $amp nmos 20 4 {
-        {M9 1} {M10 1} {M9H 3} {M10H 3} {MCASBASE 1} {MCASBASEH 1}
+        {M9 1} {M10 1} {M9H 3 merged} {M10H 3 merged} {MCASBASE 1} {MCASBASEH 1 merged}
     } {MCASBASEH M9H M10H M9H M9 M10 M10H M9H M10H MCASBASE}
+    # cascode about its replica, at the end next to the PMOS cascodes
+    source_mirror $amp nmos 1 4 {{M8 4} {MCASN 1}} {M8 M8 MCASN M8 M8}
     group_end nmos
     junction
 
-    # booster zero and compensation
-    resistor $amp RZERO
-    resistor $amp RZEROH
-    foreach name {CLEVEL CB1 CGATE CZERO} {
-        capacitor $amp $name
-    }
-    junction
-
+    # GATE is kept short: both cascodes and CGATE stand together, and the
+    # core joins GATE to the pass stage right above them.
     group_start
-    # source mirror: M3 and M4 at the centre with the low-range references,
-    # their sections interleaved about them, the other sections at the ends
-    source_mirror $amp pmos 10 2.5 {
-        {MBP 1} {M3 1} {M4 1} {MCASFEED 1} {MTOPSRC 1} {MBPT 1}
-        {MBPH 1} {M3H 5} {M4H 5} {MCASFEEDH 1} {MTOPSRCH 1} {MBPTH 2}
-    } {MBPH MCASFEEDH MBPTH M3H M4H M3H M4H M3H MBPT MCASFEED M3 MBP M4 MTOPSRC
-        M4H M3H M4H M3H M4H MBPTH MTOPSRCH}
     # cascodes, common centroid, the top replica between them
     source_mirror $amp pmos 0.5 4 {{M5 2} {M6 2} {MTOP 1}} {M5 M6 MTOP M6 M5}
     # booster at the centre of its level diode
     source_mirror $amp pmos 0.25 4 {{MLEVEL 8} {MBOOST 1}} \
         [concat [lrepeat 4 MLEVEL] MBOOST [lrepeat 4 MLEVEL]]
+    group_end pmos
+    junction
+
+    # compensation and booster zero
+    foreach name {CGATE CB1 CLEVEL CZERO} {
+        capacitor $amp $name
+    }
+    resistor $amp RZERO
+    resistor $amp RZEROH
+    junction
+
+    group_start
+    # source mirror: M3 and M4 at the centre with the low-range references,
+    # their sections interleaved about them, the other sections at the ends.
+    # The sections are merged into wide units to keep the row short.
+    source_mirror $amp pmos 10 2.5 {
+        {MBP 1} {M3 1} {M4 1} {MCASFEED 1} {MTOPSRC 1} {MBPT 1}
+        {MBPH 1 merged} {M3H 5 merged} {M4H 5 merged} {MCASFEEDH 1 merged}
+        {MTOPSRCH 1 merged} {MBPTH 2 merged}
+    } {MBPH MCASFEEDH MBPTH M3H M4H M3H M4H M3H MBPT MCASFEED M3 MBP M4 MTOPSRC
+        M4H M3H M4H M3H M4H MBPTH MTOPSRCH}
     group_end pmos
     junction
 
@@ -1274,7 +1326,7 @@ block cinreg_amp {
     }
 
     tracks {VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP} \
-        {{FOLDL FOLDR TAIL} {SINKL SINKR VCASN CASBASE} VSS VIN *} 1
+        {{FOLDL FOLDR TAIL} {SINKL SINKR VCASN CASBASE} VSS VIN *} 1 {GATE lower}
 }
 
 # CORE
@@ -1320,7 +1372,6 @@ set core_nets {
     FB    {cinreg_amp FB cinreg_divider FB}
     VREF  {cinreg_amp VREF}
     VSNS  {cinreg_amp VSNS cinreg_pass VSNS cinreg_divider VSNS}
-    GATE  {cinreg_amp GATE cinreg_pass GATE}
     TOP   {cinreg_amp TOP cinreg_pass TOP}
     BOOST {cinreg_amp BOOST cinreg_amp CASR}
     IAMP  {cinreg_bias IAMP cinreg_amp IBIAS}
@@ -1384,6 +1435,15 @@ foreach {net members} $core_nets {
     wire metal5 0.6 $column $low $column $high
     incr index
 }
+
+# GATE straight up from the pass stage's label to the amplifier's track on
+# Metal5, which crosses only the bands between them
+lassign [lindex [core_ports cinreg_pass GATE] 0] x low
+lassign [lindex [core_ports cinreg_amp GATE] 0] start high
+wire metal4 0.3 $start $high $x $high
+via $x $low 4 5 0.4
+via $x $high 4 5 0.4
+wire metal5 0.6 $x $low $x $high
 
 # VIN and VOUT on the pass stage's straps, in the top cell
 lassign $offset(cinreg_pass) dx dy
