@@ -1131,7 +1131,8 @@ block cinreg_pass {
     power_in_row
 
     tracks {VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP} \
-        {{IPASS EXCESS SENSECAS CONTROL} {SENSE CTRLDRAIN} VSS VIN *} 0 {GATE upper}
+        {{IPASS EXCESS} - SENSECAS - CONTROL - {SENSE CTRLDRAIN} VSS LARGEGATE VIN GATE -
+            VSNS - VOUT {TOP LEAK LEAKTOP LEAKX BLEEDGATE} - *} 0 {GATE upper LARGEGATE upper VOUT lower}
 }
 
 # SCHEMATIC SOURCES
@@ -1243,10 +1244,10 @@ proc source_mirror {devices type l dummy members {order {}}} {
 # AMPLIFIER
 # Nets and sizes come from xschem/src/cinreg_amp.tcl; the script chooses the
 # units and their order. NMOS from the left: the IBIAS and NBIAS mirrors, the
-# input pair on one centroid, the cascode about its replica, the sink mirror.
-# The compensation and booster passives in the middle, then the PMOS: the
-# source mirror with its high-range sections, the cascodes, the booster.
-# The range switches and their slow lines close the row at the right.
+# sink mirror, the cascode about its replica and the input pair on one
+# centroid. Then the PMOS cascodes and the booster, the compensation
+# capacitors, the source mirror with its high-range sections and the booster
+# zero. The range switches and their slow lines close the row at the right.
 set amp [read_cell cinreg_amp]
 
 # RANGE SWITCHES AND SLOW LINES
@@ -1264,21 +1265,22 @@ block cinreg_amp {
     source_mirror $amp nmos 4 2 {
         {MBN 1} {MBN2 1} {MBNT 1} {MTAIL 1} {MBOOSTLOAD 1}
     } {MBN MTAIL MBOOSTLOAD MBNT MBN2}
-    device $amp MLEVELSINK
-    # input pair, common centroid
-    source_mirror $amp nmos 2 4 {{M1 2} {M2 2}} {M1 M2 M2 M1}
     # sink mirror: M9 and M10 at the centre, their sections interleaved about
     # them, the cascode bias replica and its section at the ends
     source_mirror $amp nmos 20 4 {
         {M9 1} {M10 1} {M9H 3 merged} {M10H 3 merged} {MCASBASE 1} {MCASBASEH 1 merged}
     } {MCASBASEH M9H M10H M9H M9 M10 M10H M9H M10H MCASBASE}
-    # cascode about its replica, at the end next to the PMOS cascodes
+    device $amp MLEVELSINK
+    # cascode about its replica
     source_mirror $amp nmos 1 4 {{M8 4} {MCASN 1}} {M8 M8 MCASN M8 M8}
+    # input pair, common centroid
+    source_mirror $amp nmos 2 4 {{M1 2} {M2 2}} {M1 M2 M2 M1}
     group_end nmos
     junction
 
-    # GATE is kept short: both cascodes and CGATE stand together, and the
-    # core joins GATE to the pass stage right above them.
+    # GATE and the fold nodes are kept short: the pair, both cascodes, CGATE,
+    # CB1 and the fold sources stand together in this order, and the core
+    # joins GATE to the pass stage right above them.
     group_start
     # cascodes, common centroid, the top replica between them
     source_mirror $amp pmos 0.5 4 {{M5 2} {M6 2} {MTOP 1}} {M5 M6 MTOP M6 M5}
@@ -1288,25 +1290,28 @@ block cinreg_amp {
     group_end pmos
     junction
 
-    # compensation and booster zero
-    foreach name {CGATE CB1 CLEVEL CZERO} {
+    foreach name {CGATE CB1 CLEVEL} {
         capacitor $amp $name
     }
-    resistor $amp RZERO
-    resistor $amp RZEROH
     junction
 
     group_start
-    # source mirror: M3 and M4 at the centre with the low-range references,
-    # their sections interleaved about them, the other sections at the ends.
+    # source mirror: M3 and M4 with their sections at the left end, about the
+    # low-range diode MBP, the other references and sections to the right.
     # The sections are merged into wide units to keep the row short.
     source_mirror $amp pmos 10 2.5 {
         {MBP 1} {M3 1} {M4 1} {MCASFEED 1} {MTOPSRC 1} {MBPT 1}
         {MBPH 1 merged} {M3H 5 merged} {M4H 5 merged} {MCASFEEDH 1 merged}
         {MTOPSRCH 1 merged} {MBPTH 2 merged}
-    } {MBPH MCASFEEDH MBPTH M3H M4H M3H M4H M3H MBPT MCASFEED M3 MBP M4 MTOPSRC
-        M4H M3H M4H M3H M4H MBPTH MTOPSRCH}
+    } {M3H M4H M3H M4H M3H MCASFEED M3 MBP M4 MTOPSRC M4H M3H M4H M3H M4H
+        MBPT MBPH MBPTH MCASFEEDH MBPTH MTOPSRCH}
     group_end pmos
+    junction
+
+    # booster zero
+    capacitor $amp CZERO
+    resistor $amp RZERO
+    resistor $amp RZEROH
     junction
 
     # range switches
@@ -1326,14 +1331,17 @@ block cinreg_amp {
     }
 
     tracks {VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP} \
-        {{FOLDL FOLDR TAIL} {SINKL SINKR VCASN CASBASE} VSS VIN *} 1 {GATE lower}
+        {FOLDR VIN FOLDL TAIL SINKR {SINKL CASBASE VCASN} VSS GATE - {BOOST CASR} - LEVEL -
+            {ZERO ZEROH} - VSNS - FB - VREF - {IBIAS NBIAS BIASP TOP GATECAP DIODEH}
+            {BIASPH SINKLH CASBASEH} - *} 1 {GATE lower}
 }
 
 # CORE
 # The pass stage at the bottom, the amplifier above it and the bias at the top,
-# their left edges on one line. Every net between blocks has a Metal5 column in
-# a channel at their left, and each port reaches its column on a straight
-# Metal4 stub (the divider's, left of the channel, on Metal3 and Metal4).
+# their left edges on one line. Every net between blocks but GATE has a Metal5
+# column in a channel at their left, and each port reaches its column on a
+# straight Metal4 stub (the divider's, left of the channel, on Metal3 and
+# Metal4). GATE rises straight from the pass stage to the amplifier.
 # VIN and VOUT are labelled on the pass stage's straps, the other ports at the
 # foot of their columns.
 if {[info exists env(CINREG_ONLY)]} {
@@ -1366,17 +1374,18 @@ proc core_ports {cell net} {
 }
 
 # Core nets and the block ports on them, in the channel's order from the left.
-# VSS and VIN stand between the quiet nets and the switching ones.
+# VREF takes VSNS through 50 kOhm only, so VSS stands between them. VIN stands
+# between the quiet nets and the bias and switching ones.
 set core_nets {
+    VREF  {cinreg_amp VREF}
     VSS   {cinreg_bias VSS cinreg_amp VSS cinreg_pass VSS cinreg_divider VSS}
     FB    {cinreg_amp FB cinreg_divider FB}
-    VREF  {cinreg_amp VREF}
     VSNS  {cinreg_amp VSNS cinreg_pass VSNS cinreg_divider VSNS}
-    TOP   {cinreg_amp TOP cinreg_pass TOP}
+    VIN   {cinreg_bias VIN cinreg_amp VIN cinreg_pass VIN}
     BOOST {cinreg_amp BOOST cinreg_amp CASR}
+    TOP   {cinreg_amp TOP cinreg_pass TOP}
     IAMP  {cinreg_bias IAMP cinreg_amp IBIAS}
     IPASS {cinreg_bias IPASS cinreg_pass IPASS}
-    VIN   {cinreg_bias VIN cinreg_amp VIN cinreg_pass VIN}
     HI    {cinreg_bias HI cinreg_amp HI cinreg_pass HI}
     HIB   {cinreg_bias HIB cinreg_amp HIB}
     EN    {cinreg_bias EN cinreg_pass EN}
