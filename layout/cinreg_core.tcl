@@ -1255,16 +1255,16 @@ set amp [read_cell cinreg_amp]
 # a change of size there needs no change here. A device that is added or
 # renamed goes in one of these lists.
 set amp_switches(nmos) {MCUTN MSWN MOFFN MSWC MOFFC}
-set amp_switches(pmos) {MCUTP MSWP MOFFP MDIODESW MZEROSW MGATESW}
-set amp_slow_resistors {RSLOWHIB RSLOWHI RJOINP RJOINN RJOINC RGATE}
+set amp_switches(pmos) {MCUTP MSWP MOFFP MDIODESW MZEROSW}
+set amp_slow_resistors {RSLOWHIB RSLOWHI RJOINP RJOINN RJOINC}
 set amp_slow_capacitors {CSLOWHIB CSLOWHI}
 
 block cinreg_amp {
     group_start
     # IBIAS and NBIAS mirrors, one line each
     source_mirror $amp nmos 4 2 {
-        {MBN 1} {MBN2 1} {MBNT 1} {MTAIL 1} {MBOOSTLOAD 1}
-    } {MBN MTAIL MBOOSTLOAD MBNT MBN2}
+        {MBN 1} {MBN2 1} {MBNT 1} {MTAIL 1}
+    } {MBN MTAIL MBNT MBN2}
     # sink mirror: M9 and M10 at the centre, their sections interleaved about
     # them, the cascode bias replica and its section at the ends
     source_mirror $amp nmos 20 4 {
@@ -1275,6 +1275,8 @@ block cinreg_amp {
     source_mirror $amp nmos 1 4 {{M8 4} {MCASN 1}} {M8 M8 MCASN M8 M8}
     # input pair, common centroid
     source_mirror $amp nmos 2 4 {{M1 2} {M2 2}} {M1 M2 M2 M1}
+    # the booster's load beside the booster, which keeps BOOST short
+    device $amp MBOOSTLOAD
     group_end nmos
     junction
 
@@ -1287,12 +1289,21 @@ block cinreg_amp {
     # booster at the centre of its level diode
     source_mirror $amp pmos 0.25 4 {{MLEVEL 8} {MBOOST 1}} \
         [concat [lrepeat 4 MLEVEL] MBOOST [lrepeat 4 MLEVEL]]
+    # In the high range GATECAP hangs on CGATE, so its own wiring loads GATE.
+    # Its switch and resistor stand beside CGATE.
+    device $amp MGATESW
     group_end pmos
     junction
 
-    foreach name {CGATE CB1 CLEVEL} {
+    capacitor $amp CGATE
+    resistor $amp RGATE 125.0
+    foreach name {CB1 CLEVEL} {
         capacitor $amp $name
     }
+    # booster zero
+    capacitor $amp CZERO
+    resistor $amp RZERO
+    resistor $amp RZEROH
     junction
 
     group_start
@@ -1306,12 +1317,6 @@ block cinreg_amp {
     } {M3H M4H M3H M4H M3H MCASFEED M3 MBP M4 MTOPSRC M4H M3H M4H M3H M4H
         MBPT MBPH MBPTH MCASFEEDH MBPTH MTOPSRCH}
     group_end pmos
-    junction
-
-    # booster zero
-    capacitor $amp CZERO
-    resistor $amp RZERO
-    resistor $amp RZEROH
     junction
 
     # range switches
@@ -1333,7 +1338,7 @@ block cinreg_amp {
     tracks {VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP} \
         {FOLDR VIN FOLDL TAIL SINKR {SINKL CASBASE VCASN} VSS GATE - {BOOST CASR} - LEVEL -
             {ZERO ZEROH} - VSNS - FB - VREF - {IBIAS NBIAS BIASP TOP GATECAP DIODEH}
-            {BIASPH SINKLH CASBASEH} - *} 1 {GATE lower}
+            {BIASPH SINKLH CASBASEH} - *} 1 {GATE lower BOOST lower CASR upper}
 }
 
 # CORE
@@ -1341,7 +1346,8 @@ block cinreg_amp {
 # their left edges on one line. Every net between blocks but GATE has a Metal5
 # column in a channel at their left, and each port reaches its column on a
 # straight Metal4 stub (the divider's, left of the channel, on Metal3 and
-# Metal4). GATE rises straight from the pass stage to the amplifier.
+# Metal4). GATE rises straight from the pass stage to the amplifier, and BOOST
+# meets CASR over the amplifier's row.
 # VIN and VOUT are labelled on the pass stage's straps, the other ports at the
 # foot of their columns.
 if {[info exists env(CINREG_ONLY)]} {
@@ -1382,7 +1388,6 @@ set core_nets {
     FB    {cinreg_amp FB cinreg_divider FB}
     VSNS  {cinreg_amp VSNS cinreg_pass VSNS cinreg_divider VSNS}
     VIN   {cinreg_bias VIN cinreg_amp VIN cinreg_pass VIN}
-    BOOST {cinreg_amp BOOST cinreg_amp CASR}
     TOP   {cinreg_amp TOP cinreg_pass TOP}
     IAMP  {cinreg_bias IAMP cinreg_amp IBIAS}
     IPASS {cinreg_bias IPASS cinreg_pass IPASS}
@@ -1445,14 +1450,17 @@ foreach {net members} $core_nets {
     incr index
 }
 
-# GATE straight up from the pass stage's label to the amplifier's track on
-# Metal5, which crosses only the bands between them
-lassign [lindex [core_ports cinreg_pass GATE] 0] x low
-lassign [lindex [core_ports cinreg_amp GATE] 0] start high
-wire metal4 0.3 $start $high $x $high
-via $x $low 4 5 0.4
-via $x $high 4 5 0.4
-wire metal5 0.6 $x $low $x $high
+# GATE straight up from the pass stage's label to the amplifier's track, and
+# BOOST up over the amplifier's row to CASR, each on Metal5 from the lower
+# label, with a Metal4 jog along the upper track
+foreach {lower upper} {{cinreg_pass GATE} {cinreg_amp GATE} {cinreg_amp BOOST} {cinreg_amp CASR}} {
+    lassign [lindex [core_ports {*}$lower] 0] x low
+    lassign [lindex [core_ports {*}$upper] 0] start high
+    wire metal4 0.3 $start $high $x $high
+    via $x $low 4 5 0.4
+    via $x $high 4 5 0.4
+    wire metal5 0.6 $x $low $x $high
+}
 
 # VIN and VOUT on the pass stage's straps, in the top cell
 lassign $offset(cinreg_pass) dx dy
