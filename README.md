@@ -9,6 +9,16 @@ about 120 uA the sensed excess of its current brings in a large device
 (MPL) through a slow RC path. A range pin selects a 300 uA range with a
 few microamps of quiescent current, or a 10 mA range.
 
+The error amplifier is an NMOS-input folded cascode whose output-side
+cascode is regulated by a small booster, so the fold current stays near
+the pair current. Its folded sources and sinks have high-range sections
+of nine units on gate lines of their own, joined to the main lines
+through resistors, so every device keeps its current density in both
+ranges. MPL is driven from a cascoded replica diode (1/533 of MPL) through
+RSLOW, and a release path lifts MPL's gate when MPS starves. The core
+(everything but the output capacitor) is drawn in Magic and every row is
+simulated on its extracted netlist.
+
 ```
              +------------------------------------------------------------------+
 EN ----+---->| cinreg_bias: constant-gm core, start-up, RC range delay -> HI     |
@@ -17,15 +27,24 @@ RANGE -+     |   IAMP 0.1 / 1 uA, IPASS 0 / 0.5 uA (ramped over a few us)       
                                 | IAMP                      | IPASS, HI
              +------------------v-----------+   +-----------v-------------------+
 VREF ------->| cinreg_amp: NMOS-input       |   | cinreg_pass: MPS (40 um),     |
- (50 kOhm)   | folded cascode, Cb 0.25 pF   |-->| sense 1/10, threshold, 1/400  |---+--> VOUT
-             | into the output fold node    |GATE control diode, 370 kOhm, MPL |   |
-             +---^---------------^----------+   | (800 um), bleeder, leak sink  |  === 50 pF
-                 | FB            | Cb           +-------------------------------+   |
+ (50 kOhm)   | folded cascode, regulated    |-->| sense 1/10, threshold, 1/533  |---+--> VOUT
+             | cascode, sectioned loads,    |GATE replica diode, 370 kOhm,   |   |
+             | Cb 0.28 pF into FOLDR        |   | MPL (800 um), release, sinks  |  === 50 pF
+             +---^---------------^----------+   +-------------------------------+   |
+                 | FB            | Cb                                               |
              +---+---------------+----------+                                       |
              | cinreg_divider: rhigh 1:3,   |<----------- VSNS (joined to VOUT at the load)
              | Cff 0.6 pF                   |
              +------------------------------+
 ```
+
+![Drawn core](doc/layout.png)
+
+The drawn core (`make png`, from the GDS of `make layout`), 1.4 by 0.7
+mm: the pass stage at the bottom with MPL in two halves about MPS, the
+amplifier above it in its guard rings with the divider at its left, and
+the bias at the top. Each net between blocks runs on a Metal5 column of
+the channel at the left.
 
 ## Results
 
