@@ -262,3 +262,19 @@ Drawn core faults
 - The benches probed inner nets as ``xdut.xcore.*``, which does not reach
   the flat extracted netlist. The benches now place the core and the
   output capacitor (``cinreg_cout``) side by side.
+
+Extracted runs too slow for CI
+------------------------------
+
+- Symptom: with the drawn core's extracted netlist in every row, one
+  ``accuracy`` run took 108 s against a few seconds on the schematic, and
+  a whole run of the configuration did not finish within 45 minutes.
+- Cause: the extracted core draws its mirrors and sections as single
+  fingers (729 devices against 170), each operating point needed some
+  700 Newton iterations of gmin stepping, and every ``reset`` parsed the
+  core again.
+- Fix so far: the accuracy bench moves its sources with ``alter`` instead
+  of re-parsing, and KLU with source stepping takes an operating point in
+  about 100 iterations (32 s a run, VOUT within 20 uV). That is still not
+  enough, so the rows run on the schematic and the core's own
+  configuration holds vout_drawn on the extracted core.
