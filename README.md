@@ -48,50 +48,57 @@ the channel at the left.
 
 ## Results
 
-All figures are from `signoff run signoff/cinreg.toml` on the schematic
-(the four leaf cells netlisted from xschem, estimated wire loads in
-`spice/cinreg_core.spice`). The typical column is tt 27 C 1.20 V, and the
-worst column is the worst of the four corners of the specification (tt
-27 C 1.20 V, ss -40 C 1.05 V, ss 85 C 1.05 V, ff 85 C 1.32 V). Rows that
-are not met stand in `signoff/pending`.
+The figures below are from one run of `.ci/run` on a clean clone of this
+revision (`signoff run signoff/cinreg.toml`, schematic of the four leaf
+cells, no wire loads), except vout_drawn, which `signoff run
+signoff/cinreg_core.toml` takes on the core extracted from its layout. The
+corners are tt 27 C 1.20 V, ss -40 C 1.05 V, ss 85 C 1.05 V and ff 85 C
+1.32 V. "Refused" means that the bench guard found the loop without gain
+before the event (VOUT out of the band, or GATE outside the output
+branch's saturated swing), so the row fails there. Every row that is not
+met stands in `signoff/pending`.
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| vout_typical | 0.768 to 0.832 V | 0.797 to 0.804 V | (typical only) | met |
-| vout_corners | 0.768 to 0.832 V | 0.797 to 0.804 V | 0.697 V (ss 85 C, 5 mA) | pending |
-| vout_low (1.05 and 1.32 V) | at least 0.768 V | 0.780 V | 0.425 V (ff 85 C, 1.05 V) | pending |
-| vout_high (1.05 and 1.32 V) | at most 0.832 V | 0.808 V | 0.827 V (ff 85 C) | met |
-| vout_low_mismatch, vout_high_mismatch | 0.768 to 0.832 V, 3 sigma | | -1.84 V and 1.23 V | pending |
-| undershoot | at most 120 mV | 35 mV | 178 mV (ss 85 C) | pending |
-| settling | at most 5 us | 0.38 us | 1.95 us (ss 85 C) | met |
-| pm_low_light | at least 45 deg | 67 deg | 55 deg (ff 85 C) | met |
-| pm_low_full | at least 45 deg | 52 deg | 45.2 deg (ss -40 C) | met |
-| pm_high_light | at least 45 deg | 54 deg | 54 deg (tt) | met |
-| pm_high_full | at least 45 deg | 68 deg | 60 deg (ff 85 C) | met |
-| ramp_ringing | at most 8 mV | 0.8 mV | 10.2 mV (ff 85 C) | pending |
-| iq_low | at most 4 uA | 2.55 uA | (typical only) | met |
-| iq_high | at most 80 uA | 47 uA | (typical only) | met |
-| range_switch | at most 40 mV | 27 mV | 167 mV (ff 85 C) | pending |
-| enable_settle | at most 20 us | 8.4 us | 19.5 us (ss -40 C) | met |
-| enable_overshoot | at most 5 % | 1.3 % | 8.6 % (ss 85 C) | pending |
-| bias_start | at most 10 us | 0 us | 0.15 us (ss -40 C) | met |
-| model_agreement | at most 20 % | | | pending, no model yet |
-| iq_low_stretch (stretch) | at most 1.5 uA | 2.55 uA | | missed |
-| undershoot_stretch (stretch) | at most 60 mV | 35 mV | 178 mV | missed |
+At ss -40 C the low range does not start, and at ff 85 C the light-load
+points sit with GATE just above the top of the saturated swing. Those two
+faults account for most of the open rows.
 
-The project adds rows of its own to the same configuration:
+| Row | Limit | tt | ss -40 C | ss 85 C | ff 85 C | Status |
+|---|---|---|---|---|---|---|
+| vout_typical | 0.768 to 0.832 V | 0.806 to 0.808 V | | | | met |
+| vout_low (1.05 and 1.32 V) | at least 0.768 V | 0.792 V | -0.974 V | 0.782 V | 0.808 V | pending |
+| vout_high (1.05 and 1.32 V) | at most 0.832 V | 0.809 V | | 0.804 V | 0.819 V | met |
+| vout_low_mismatch, vout_high_mismatch | 0.768 to 0.832 V | 50 of 240 runs without an operating point | | | | pending |
+| undershoot | at most 120 mV | 49.7 mV | refused | 59.1 mV | refused | pending |
+| settling | at most 5 us | 0.36 us | refused | 1.0 us | refused | pending |
+| pm_low_light | at least 45 deg | 48.5 deg | no op | 62.3 deg | refused | pending |
+| pm_low_full | at least 45 deg | 45.7 deg | no op | 52.8 deg | 45.7 deg | pending |
+| pm_high_light | at least 45 deg | 51.7 deg | no op | 46.9 deg | refused | pending |
+| pm_high_full | at least 45 deg | 76.2 deg | no op | 46.7 deg | 75.0 deg | pending |
+| ramp_ringing | at most 8 mV | 1.25 mV | | 1.92 mV | refused | pending |
+| iq_low | at most 4 uA | 4.02 uA | | | | pending |
+| iq_high | at most 80 uA | 43.7 uA | | | | met |
+| range_switch | at most 40 mV | 40.5 mV | refused | 41.0 mV | refused | pending |
+| enable_settle | at most 20 us | 18.1 us | refused | 21.0 us | refused | pending |
+| enable_overshoot | at most 5 % | 1.5 % | refused | 1.1 % | refused | pending |
+| bias_start | at most 10 us | 0 us | 0.15 us | | | met |
+| vout_drawn (extracted core) | 0.768 to 0.832 V | 0.808 to 0.810 V | low range 0.3 mV | 0.803 V | 0.819 V | pending |
+| model_agreement | at most 20 % | | | | | pending, no model yet |
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| pm_high_150u | at least 45 deg | 61 deg | 61 deg (tt) | met |
-| pm_high_200u | at least 45 deg | 53 deg | 53 deg (tt) | met |
-| pm_high_1m | at least 45 deg | 66 deg | 61 deg (ff 85 C) | met |
-| ramp_sustained_ripple | at most 1 mV | 0 mV | 0 mV | met |
-| range_load_undershoot | at most 120 mV | 35 mV | 182 mV (ss 85 C) | pending |
+The project's own rows:
 
-Settling in `enable` counts from the middle of the EN edge. A start-up
-time of 0 us in `bias_start` means that the core passed half its final
-current before VIN reached 90 %.
+| Row | Limit | tt | ss -40 C | ss 85 C | ff 85 C | Status |
+|---|---|---|---|---|---|---|
+| pm_high_150u | at least 45 deg | 63.8 deg | no op | 69.6 deg | refused | pending |
+| pm_high_200u | at least 45 deg | 47.1 deg | no op | 59.9 deg | 88.0 deg | pending |
+| pm_high_1m | at least 45 deg | 49.7 deg | no op | 83.5 deg | 71.7 deg | pending |
+| booster_margin_* | at least 45 deg | 59 to 91 deg | no op | met | met | pending |
+| ramp_sustained_ripple | at most 1 mV | 0.0001 mV | | 0.0002 mV | refused | pending |
+| range_load_undershoot | at most 120 mV | 77.4 mV | refused | 79.1 mV | 29.3 mV | pending |
+
+On the extracted core, before the layout was reordered to keep GATE,
+VSNS and the fold nodes apart, `signoff sim signoff/cinreg.toml stability
+--corner tt_27c_1v20` gave pm_low_light 27.7 deg and pm_high_200u 11.9
+deg. The rows will move to the extracted netlist once its runs fit in CI.
 
 ## Setting up
 
@@ -106,8 +113,11 @@ make sim     # main benches at typical, with their figures
 make test    # CI: netlists, tcltest cases, signoff run, pending list
 ```
 
-On an eight-core machine, `make sim` took 1.5 minutes and `make test`
-4.7 minutes.
+On the eight-core machine, which three other simulation jobs shared at
+the time, the regulator's configuration took 29 minutes in `make test`,
+and the core's configuration (layout checks, extraction and vout_drawn)
+about 8 minutes more in an earlier run. It needs magic, netgen
+and KLayout as well, for the layout, its checks and `make png`.
 
 ## Ports
 
@@ -135,11 +145,15 @@ range.
 | `spice/` | hand-written core and top-level subcircuits |
 | `benches/` | ngspice decks, one a bench |
 | `meas/` | Tcl measurements: Tian's loop gain (`tian.tcl`) and the ringing window (`ring.tcl`) |
+| `layout/` | Magic Tcl layout script of the core, the kit-rule script (`kit_rules.py`), the PNG writer |
+| `crossings/` | configuration and report of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
 | `tests/` | tcltest cases (`tests/all.tcl`), their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configuration, the copied limits of the specification, the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, crossings report, layout picture |
 
 The leaf cells are `cinreg_bias`, `cinreg_amp`, `cinreg_pass` and
-`cinreg_divider`. `spice/cinreg_core.spice` joins them with estimated wire
-loads (20 fF on inner nets, 200 fF on MPL's gate and on VOUT), and
-`spice/cinreg.spice` adds the output capacitor as sixteen cap_cmim units.
+`cinreg_divider`. `spice/cinreg_core.spice` joins them, and
+`spice/cinreg.spice` adds the output capacitor (`cinreg_cout`, sixteen
+cap_cmim units). The benches place the core and the output capacitor side
+by side, so that the core's inner nets are reached in the schematic and in
+the extracted netlist alike.
