@@ -116,7 +116,7 @@ make test    # CI: netlists, tcltest cases, signoff run, pending list
 On the eight-core machine, which three other simulation jobs shared at
 the time, the regulator's configuration took 29 minutes in `make test`,
 and the core's configuration (layout checks, extraction and vout_drawn)
-about 8 minutes more in an earlier run. It needs magic, netgen
+4.6 minutes more when run on its own. It needs magic, netgen
 and KLayout as well, for the layout, its checks and `make png`.
 
 ## Ports
