@@ -1132,7 +1132,7 @@ block cinreg_pass {
 
     tracks {VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP} \
         {{IPASS EXCESS} - SENSECAS - CONTROL - {SENSE CTRLDRAIN} VSS LARGEGATE VIN GATE -
-            VSNS - VOUT {TOP LEAK LEAKTOP LEAKX BLEEDGATE} - *} 0 {GATE upper LARGEGATE upper VOUT lower}
+            VSNS - VOUT - TOP - {LEAK LEAKTOP LEAKX BLEEDGATE} - *} 0 {GATE upper LARGEGATE upper VOUT lower TOP upper}
 }
 
 # SCHEMATIC SOURCES
@@ -1337,17 +1337,17 @@ block cinreg_amp {
 
     tracks {VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP} \
         {FOLDR VIN FOLDL TAIL SINKR {SINKL CASBASE VCASN} VSS GATE - {BOOST CASR} - LEVEL -
-            {ZERO ZEROH} - VSNS - FB - VREF - {IBIAS NBIAS BIASP TOP GATECAP DIODEH}
-            {BIASPH SINKLH CASBASEH} - *} 1 {GATE lower BOOST lower CASR upper}
+            {ZERO ZEROH} - VSNS - FB - VREF - {IBIAS NBIAS BIASP GATECAP DIODEH} - TOP -
+            {BIASPH SINKLH CASBASEH} - *} 1 {GATE lower BOOST lower CASR upper TOP lower}
 }
 
 # CORE
 # The pass stage at the bottom, the amplifier above it and the bias at the top,
-# their left edges on one line. Every net between blocks but GATE has a Metal5
-# column in a channel at their left, and each port reaches its column on a
-# straight Metal4 stub (the divider's, left of the channel, on Metal3 and
-# Metal4). GATE rises straight from the pass stage to the amplifier, and BOOST
-# meets CASR over the amplifier's row.
+# their left edges on one line. Every net between blocks but GATE and TOP has
+# a Metal5 column in a channel at their left, and each port reaches its column
+# on a straight Metal4 stub (the divider's, left of the channel, on Metal3 and
+# Metal4). GATE and TOP rise straight from the pass stage to the amplifier,
+# and BOOST meets CASR over the amplifier's row.
 # VIN and VOUT are labelled on the pass stage's straps, the other ports at the
 # foot of their columns.
 if {[info exists env(CINREG_ONLY)]} {
@@ -1388,7 +1388,6 @@ set core_nets {
     FB    {cinreg_amp FB cinreg_divider FB}
     VSNS  {cinreg_amp VSNS cinreg_pass VSNS cinreg_divider VSNS}
     VIN   {cinreg_bias VIN cinreg_amp VIN cinreg_pass VIN}
-    TOP   {cinreg_amp TOP cinreg_pass TOP}
     IAMP  {cinreg_bias IAMP cinreg_amp IBIAS}
     IPASS {cinreg_bias IPASS cinreg_pass IPASS}
     HI    {cinreg_bias HI cinreg_amp HI cinreg_pass HI}
@@ -1450,10 +1449,14 @@ foreach {net members} $core_nets {
     incr index
 }
 
-# GATE straight up from the pass stage's label to the amplifier's track, and
-# BOOST up over the amplifier's row to CASR, each on Metal5 from the lower
-# label, with a Metal4 jog along the upper track
-foreach {lower upper} {{cinreg_pass GATE} {cinreg_amp GATE} {cinreg_amp BOOST} {cinreg_amp CASR}} {
+# GATE and TOP straight up from the pass stage's labels to the amplifier's
+# tracks, and BOOST up over the amplifier's row to CASR, each on Metal5 from
+# the lower label, with a Metal4 jog along the upper track
+foreach {lower upper} {
+    {cinreg_pass GATE} {cinreg_amp GATE}
+    {cinreg_pass TOP} {cinreg_amp TOP}
+    {cinreg_amp BOOST} {cinreg_amp CASR}
+} {
     lassign [lindex [core_ports {*}$lower] 0] x low
     lassign [lindex [core_ports {*}$upper] 0] start high
     wire metal4 0.3 $start $high $x $high
