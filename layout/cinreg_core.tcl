@@ -1297,13 +1297,12 @@ block cinreg_amp {
 
     capacitor $amp CGATE
     resistor $amp RGATE 125.0
-    foreach name {CB1 CLEVEL} {
-        capacitor $amp $name
-    }
-    # booster zero
-    capacitor $amp CZERO
+    # the booster zero's resistors next, which keeps BOOST short
     resistor $amp RZERO
     resistor $amp RZEROH
+    foreach name {CB1 CLEVEL CZERO} {
+        capacitor $amp $name
+    }
     junction
 
     group_start
