@@ -262,3 +262,95 @@ Drawn core faults
 - The benches probed inner nets as ``xdut.xcore.*``, which does not reach
   the flat extracted netlist. The benches now place the core and the
   output capacitor (``cinreg_cout``) side by side.
+
+Loop margins of the drawn core
+------------------------------
+
+Runs of ``stability`` at tt on the extracted core, against the schematic.
+The table gives the phase margins in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - First drawing
+     - Redrawn
+   * - pm_low_light
+     - 48.6
+     - 27.7
+     - 42.8
+   * - pm_low_full
+     - 45.7
+     - 52.3
+     - 41.6
+   * - pm_high_light
+     - 70.3
+     - 51.9
+     - 69.3
+   * - pm_high_full
+     - 76.2
+     - 55.5
+     - 74.4
+   * - pm_high_150u
+     - 63.7
+     - 28.4
+     - 63.0
+   * - pm_high_200u
+     - 47.1
+     - 11.9
+     - 30.5
+   * - pm_high_1m
+     - 49.7
+     - 38.5
+     - 36.3
+
+The causes were found by adding the extracted capacitances to a flat copy
+of the schematic, and by taking them out of the extracted netlist, net by
+net.
+
+- Symptom: 11 degrees of the low-range light-load margin were lost before
+  any wiring was added.
+- Cause: MBN (4 um) and MBOOSTLOAD (10 um) were drawn in 2 um units. The
+  model's narrow-width terms moved IAMP's diode by 9 mV and the fold nodes
+  by 23 mV.
+- Fix: every mirror unit now carries fingers of the width that the source
+  gives. Only the high-range sections are still merged into wide units,
+  which moves VOUT by 8 mV in the high range and the margins by under a
+  degree.
+
+- Symptom: the high-range margins at 5 uA to 200 uA were 14 to 35 degrees
+  short.
+- Cause: GATE carried 221 fF against the estimate of 20 fF. It ran the
+  length of the amplifier and twice the length of the pass stage, out to
+  the channel. Taking away its load to the rails gave back 3 to 13 degrees
+  in the high range, and taking away its couplings 7 to 17.
+- Fix: the pair, both cascodes and CGATE stand together, and the core
+  joins GATE to the pass stage over a short Metal5 line. A port's track
+  runs to the block edge in one band only. GATE now carries 83 fF.
+  GATECAP's wiring loads GATE through CGATE in the high range, so its
+  switch and resistor stand beside CGATE (63 to 24 fF).
+
+- Symptom: the low-range margin at 300 uA was 4.6 degrees short after the
+  above.
+- Cause: 89 fF on BOOST, whose track ran from MBOOSTLOAD at the left end
+  of the row to the booster zero at the right, and on to the channel.
+- Fix: MBOOSTLOAD and the zero's resistors stand beside the booster, and
+  BOOST meets CASR over the row (41 fF).
+
+- Symptom: 200 uA and 1 mA in the high range stay 17 and 13 degrees short.
+- Cause: the schematic's margins at the handover rest on MPL's gate
+  overlap, which the model adds before layout and leaves out after. On
+  the schematic, MPL alone after layout gives 30.5 degrees at 1 mA and
+  27.9 at 200 uA. Magic extracts 10 fF from LARGEGATE to VOUT, against
+  about 120 fF of overlap.
+- Fix: open, as it needs a circuit change. With 120 fF from LARGEGATE to
+  VOUT and to VIN added to the extracted core, the rows read 50.0 and 46.0
+  degrees, and with the first alone 48.7 and 40.6.
+
+- Symptom: the low range stays 4 to 6 degrees short.
+- Cause: ground capacitance spread over GATE, FOLDL, FOLDR, BOOST and the
+  zero, each worth a degree or two. The couplings that helped in the first
+  drawing (27 fF from GATE to VSNS, 11 fF from VSNS to VREF) went with the
+  short GATE and the reordered channel.
+- Fix: still open.
