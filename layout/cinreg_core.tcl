@@ -1307,14 +1307,15 @@ block cinreg_amp {
 
     group_start
     # source mirror: M3 and M4 with their sections at the left end, about the
-    # low-range diode MBP, the other references and sections to the right.
-    # The sections are merged into wide units to keep the row short.
+    # low-range references, the other sections to the right. The references
+    # stand together, because BIASP's gate line runs beside BIASPH's over
+    # their span. The sections are merged into wide units to keep the row short.
     source_mirror $amp pmos 10 2.5 {
         {MBP 1} {M3 1} {M4 1} {MCASFEED 1} {MTOPSRC 1} {MBPT 1}
         {MBPH 1 merged} {M3H 5 merged} {M4H 5 merged} {MCASFEEDH 1 merged}
         {MTOPSRCH 1 merged} {MBPTH 2 merged}
-    } {M3H M4H M3H M4H M3H MCASFEED M3 MBP M4 MTOPSRC M4H M3H M4H M3H M4H
-        MBPT MBPH MBPTH MCASFEEDH MBPTH MTOPSRCH}
+    } {M3H M4H M3H M4H M3H MBPT MCASFEED M3 MBP M4 MTOPSRC M4H M3H M4H M3H M4H
+        MBPH MBPTH MCASFEEDH MBPTH MTOPSRCH}
     group_end pmos
     junction
 
@@ -1336,7 +1337,7 @@ block cinreg_amp {
 
     tracks {VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP} \
         {FOLDR VIN FOLDL TAIL SINKR {SINKL CASBASE VCASN} VSS GATE - {BOOST CASR} - LEVEL -
-            {ZERO ZEROH} - VSNS - FB - VREF - {IBIAS NBIAS BIASP GATECAP DIODEH} - TOP -
+            ZERO - ZEROH - VSNS - FB - VREF - {IBIAS NBIAS BIASP GATECAP DIODEH} - TOP -
             {BIASPH SINKLH CASBASEH} - *} 1 {GATE lower BOOST lower CASR upper TOP lower}
 }
 
@@ -1378,9 +1379,10 @@ proc core_ports {cell net} {
     }
 }
 
-# Core nets and the block ports on them, in the channel's order from the left.
-# VREF takes VSNS through 50 kOhm only, so VSS stands between them. VIN stands
-# between the quiet nets and the bias and switching ones.
+# Core nets and the block ports on them, in the channel's order from the left,
+# with "-" for an empty column. VREF takes VSNS through 50 kOhm only, so VSS
+# stands between them. VIN stands between the quiet nets and the bias lines,
+# and a space between those and the switching nets.
 set core_nets {
     VREF  {cinreg_amp VREF}
     VSS   {cinreg_bias VSS cinreg_amp VSS cinreg_pass VSS cinreg_divider VSS}
@@ -1389,6 +1391,7 @@ set core_nets {
     VIN   {cinreg_bias VIN cinreg_amp VIN cinreg_pass VIN}
     IAMP  {cinreg_bias IAMP cinreg_amp IBIAS}
     IPASS {cinreg_bias IPASS cinreg_pass IPASS}
+    -     {}
     HI    {cinreg_bias HI cinreg_amp HI cinreg_pass HI}
     HIB   {cinreg_bias HIB cinreg_amp HIB}
     EN    {cinreg_bias EN cinreg_pass EN}
@@ -1402,7 +1405,7 @@ lassign $blockbox(cinreg_divider) left bottom right top
 set divider_width [expr {$right - $left}]
 set channel [expr {$divider_width + 4.0}]
 set pitch 2.0
-set stack [expr {$channel + $pitch * [dict size $core_nets] + 4.0}]
+set stack [expr {$channel + $pitch * [llength $core_nets] / 2 + 4.0}]
 
 set y 0.0
 foreach cell {cinreg_pass cinreg_amp cinreg_bias} {
@@ -1418,6 +1421,10 @@ core_place cinreg_divider 0.0 $base(cinreg_amp)
 set index 0
 foreach {net members} $core_nets {
     set column [expr {$channel + 2.0 + $pitch * $index}]
+    if {$net eq "-"} {
+        incr index
+        continue
+    }
     set levels {}
     foreach {cell port} $members {
         foreach place [core_ports $cell $port] {
