@@ -283,7 +283,7 @@ The table gives the phase margins in degrees.
    * - pm_low_full
      - 45.7
      - 52.3
-     - 41.6
+     - 41.9
    * - pm_high_light
      - 70.3
      - 51.9
@@ -291,19 +291,19 @@ The table gives the phase margins in degrees.
    * - pm_high_full
      - 76.2
      - 55.5
-     - 74.4
+     - 74.3
    * - pm_high_150u
      - 63.7
      - 28.4
-     - 63.0
+     - 62.9
    * - pm_high_200u
      - 47.1
      - 11.9
-     - 30.5
+     - 30.4
    * - pm_high_1m
      - 49.7
      - 38.5
-     - 36.3
+     - 36.4
 
 The causes were found by adding the extracted capacitances to a flat copy
 of the schematic, and by taking them out of the extracted netlist, net by
@@ -354,3 +354,17 @@ net.
   drawing (27 fF from GATE to VSNS, 11 fF from VSNS to VREF) went with the
   short GATE and the reordered channel.
 - Fix: still open.
+
+Range switch of the drawn core
+------------------------------
+
+- Symptom: ``range_switch`` read 57.4 mV at tt on the extracted core after
+  the loop was redrawn (40.5 mV on the schematic, 51.3 mV on the first
+  drawing), on the fall of RANGE.
+- Cause: the redrawn source mirror spread its low-range references over
+  eleven units, so BIASP's gate line ran beside BIASPH's for twice the
+  length (23 fF), and the channel put IPASS next to HI (12 fF).
+- Fix: the references stand together (11 fF), and an empty column parts
+  the bias lines from the switching nets (5 fF). The row reads 47.2 mV, on
+  the rise of RANGE at 1.05 V. The extracted bench takes about 16 minutes
+  alone, and a run on a loaded machine ran past its 30 minute time-out.
