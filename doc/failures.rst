@@ -278,3 +278,109 @@ Extracted runs too slow for CI
   about 100 iterations (32 s a run, VOUT within 20 uV). That is still not
   enough, so the rows run on the schematic and the core's own
   configuration holds vout_drawn on the extracted core.
+
+Loop margins of the drawn core
+------------------------------
+
+Runs of ``stability`` at tt on the extracted core, against the schematic.
+The table gives the phase margins in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - First drawing
+     - Redrawn
+   * - pm_low_light
+     - 48.6
+     - 27.7
+     - 42.8
+   * - pm_low_full
+     - 45.7
+     - 52.3
+     - 41.9
+   * - pm_high_light
+     - 70.3
+     - 51.9
+     - 69.3
+   * - pm_high_full
+     - 76.2
+     - 55.5
+     - 74.3
+   * - pm_high_150u
+     - 63.7
+     - 28.4
+     - 62.9
+   * - pm_high_200u
+     - 47.1
+     - 11.9
+     - 30.4
+   * - pm_high_1m
+     - 49.7
+     - 38.5
+     - 36.4
+
+The causes were found by adding the extracted capacitances to a flat copy
+of the schematic, and by taking them out of the extracted netlist, net by
+net.
+
+- Symptom: 11 degrees of the low-range light-load margin were lost before
+  any wiring was added.
+- Cause: MBN (4 um) and MBOOSTLOAD (10 um) were drawn in 2 um units. The
+  model's narrow-width terms moved IAMP's diode by 9 mV and the fold nodes
+  by 23 mV.
+- Fix: every mirror unit now carries fingers of the width that the source
+  gives. Only the high-range sections are still merged into wide units,
+  which moves VOUT by 8 mV in the high range and the margins by under a
+  degree.
+
+- Symptom: the high-range margins at 5 uA to 200 uA were 14 to 35 degrees
+  short.
+- Cause: GATE carried 221 fF against the estimate of 20 fF. It ran the
+  length of the amplifier and twice the length of the pass stage, out to
+  the channel. Taking away its load to the rails gave back 3 to 13 degrees
+  in the high range, and taking away its couplings 7 to 17.
+- Fix: the pair, both cascodes and CGATE stand together, and the core
+  joins GATE to the pass stage over a short Metal5 line. A port's track
+  runs to the block edge in one band only. GATE now carries 83 fF.
+  GATECAP's wiring loads GATE through CGATE in the high range, so its
+  switch and resistor stand beside CGATE (63 to 24 fF).
+
+- Symptom: the low-range margin at 300 uA was 4.6 degrees short after the
+  above.
+- Cause: 89 fF on BOOST, whose track ran from MBOOSTLOAD at the left end
+  of the row to the booster zero at the right, and on to the channel.
+- Fix: MBOOSTLOAD and the zero's resistors stand beside the booster, and
+  BOOST meets CASR over the row (41 fF).
+
+- Symptom: 200 uA and 1 mA in the high range stay 17 and 13 degrees short.
+- Cause: the schematic's margins at the handover rest on MPL's gate
+  overlap, which the model adds before layout and leaves out after. On
+  the schematic, MPL alone after layout gives 30.5 degrees at 1 mA and
+  27.9 at 200 uA. Magic extracts 10 fF from LARGEGATE to VOUT, against
+  about 120 fF of overlap.
+- Fix: open, as it needs a circuit change. With 120 fF from LARGEGATE to
+  VOUT and to VIN added to the extracted core, the rows read 50.0 and 46.0
+  degrees, and with the first alone 48.7 and 40.6.
+
+- Symptom: the low range stays 4 to 6 degrees short.
+- Cause: ground capacitance spread over GATE, FOLDL, FOLDR, BOOST and the
+  zero, each worth a degree or two. The couplings that helped in the first
+  drawing (27 fF from GATE to VSNS, 11 fF from VSNS to VREF) went with the
+  short GATE and the reordered channel.
+- Fix: still open.
+
+Range switch of the drawn core
+------------------------------
+
+- Symptom: ``range_switch`` read 57.4 mV at tt on the extracted core after
+  the loop was redrawn (40.5 mV on the schematic, 51.3 mV on the first
+  drawing), on the fall of RANGE.
+- Cause: the redrawn source mirror spread its low-range references over
+  eleven units, so BIASP's gate line ran beside BIASPH's for twice the
+  length (23 fF), and the channel put IPASS next to HI (12 fF).
+- Fix: the references stand together (11 fF), and an empty column parts
+  the bias lines from the switching nets (5 fF). The row reads 47.2 mV, on
+  the rise of RANGE at 1.05 V. The extracted bench takes about 16 minutes
+  alone, and a run on a loaded machine ran past its 30 minute time-out.

@@ -1132,7 +1132,7 @@ block cinreg_pass {
 
     tracks {VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP} \
         {{IPASS EXCESS} - SENSECAS - CONTROL - {SENSE CTRLDRAIN} VSS LARGEGATE VIN GATE -
-            VSNS - VOUT {TOP LEAK LEAKTOP LEAKX BLEEDGATE} - *} 0 {GATE upper LARGEGATE upper VOUT lower}
+            VSNS - VOUT - TOP - {LEAK LEAKTOP LEAKX BLEEDGATE} - *} 0 {GATE upper LARGEGATE upper VOUT lower TOP upper}
 }
 
 # SCHEMATIC SOURCES
@@ -1297,25 +1297,25 @@ block cinreg_amp {
 
     capacitor $amp CGATE
     resistor $amp RGATE 125.0
-    foreach name {CB1 CLEVEL} {
-        capacitor $amp $name
-    }
-    # booster zero
-    capacitor $amp CZERO
+    # the booster zero's resistors next, which keeps BOOST short
     resistor $amp RZERO
     resistor $amp RZEROH
+    foreach name {CB1 CLEVEL CZERO} {
+        capacitor $amp $name
+    }
     junction
 
     group_start
     # source mirror: M3 and M4 with their sections at the left end, about the
-    # low-range diode MBP, the other references and sections to the right.
-    # The sections are merged into wide units to keep the row short.
+    # low-range references, the other sections to the right. The references
+    # stand together, because BIASP's gate line runs beside BIASPH's over
+    # their span. The sections are merged into wide units to keep the row short.
     source_mirror $amp pmos 10 2.5 {
         {MBP 1} {M3 1} {M4 1} {MCASFEED 1} {MTOPSRC 1} {MBPT 1}
         {MBPH 1 merged} {M3H 5 merged} {M4H 5 merged} {MCASFEEDH 1 merged}
         {MTOPSRCH 1 merged} {MBPTH 2 merged}
-    } {M3H M4H M3H M4H M3H MCASFEED M3 MBP M4 MTOPSRC M4H M3H M4H M3H M4H
-        MBPT MBPH MBPTH MCASFEEDH MBPTH MTOPSRCH}
+    } {M3H M4H M3H M4H M3H MBPT MCASFEED M3 MBP M4 MTOPSRC M4H M3H M4H M3H M4H
+        MBPH MBPTH MCASFEEDH MBPTH MTOPSRCH}
     group_end pmos
     junction
 
@@ -1337,17 +1337,17 @@ block cinreg_amp {
 
     tracks {VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP} \
         {FOLDR VIN FOLDL TAIL SINKR {SINKL CASBASE VCASN} VSS GATE - {BOOST CASR} - LEVEL -
-            {ZERO ZEROH} - VSNS - FB - VREF - {IBIAS NBIAS BIASP TOP GATECAP DIODEH}
-            {BIASPH SINKLH CASBASEH} - *} 1 {GATE lower BOOST lower CASR upper}
+            ZERO - ZEROH - VSNS - FB - VREF - {IBIAS NBIAS BIASP GATECAP DIODEH} - TOP -
+            {BIASPH SINKLH CASBASEH} - *} 1 {GATE lower BOOST lower CASR upper TOP lower}
 }
 
 # CORE
 # The pass stage at the bottom, the amplifier above it and the bias at the top,
-# their left edges on one line. Every net between blocks but GATE has a Metal5
-# column in a channel at their left, and each port reaches its column on a
-# straight Metal4 stub (the divider's, left of the channel, on Metal3 and
-# Metal4). GATE rises straight from the pass stage to the amplifier, and BOOST
-# meets CASR over the amplifier's row.
+# their left edges on one line. Every net between blocks but GATE and TOP has
+# a Metal5 column in a channel at their left, and each port reaches its column
+# on a straight Metal4 stub (the divider's, left of the channel, on Metal3 and
+# Metal4). GATE and TOP rise straight from the pass stage to the amplifier,
+# and BOOST meets CASR over the amplifier's row.
 # VIN and VOUT are labelled on the pass stage's straps, the other ports at the
 # foot of their columns.
 if {[info exists env(CINREG_ONLY)]} {
@@ -1379,18 +1379,19 @@ proc core_ports {cell net} {
     }
 }
 
-# Core nets and the block ports on them, in the channel's order from the left.
-# VREF takes VSNS through 50 kOhm only, so VSS stands between them. VIN stands
-# between the quiet nets and the bias and switching ones.
+# Core nets and the block ports on them, in the channel's order from the left,
+# with "-" for an empty column. VREF takes VSNS through 50 kOhm only, so VSS
+# stands between them. VIN stands between the quiet nets and the bias lines,
+# and a space between those and the switching nets.
 set core_nets {
     VREF  {cinreg_amp VREF}
     VSS   {cinreg_bias VSS cinreg_amp VSS cinreg_pass VSS cinreg_divider VSS}
     FB    {cinreg_amp FB cinreg_divider FB}
     VSNS  {cinreg_amp VSNS cinreg_pass VSNS cinreg_divider VSNS}
     VIN   {cinreg_bias VIN cinreg_amp VIN cinreg_pass VIN}
-    TOP   {cinreg_amp TOP cinreg_pass TOP}
     IAMP  {cinreg_bias IAMP cinreg_amp IBIAS}
     IPASS {cinreg_bias IPASS cinreg_pass IPASS}
+    -     {}
     HI    {cinreg_bias HI cinreg_amp HI cinreg_pass HI}
     HIB   {cinreg_bias HIB cinreg_amp HIB}
     EN    {cinreg_bias EN cinreg_pass EN}
@@ -1404,7 +1405,7 @@ lassign $blockbox(cinreg_divider) left bottom right top
 set divider_width [expr {$right - $left}]
 set channel [expr {$divider_width + 4.0}]
 set pitch 2.0
-set stack [expr {$channel + $pitch * [dict size $core_nets] + 4.0}]
+set stack [expr {$channel + $pitch * [llength $core_nets] / 2 + 4.0}]
 
 set y 0.0
 foreach cell {cinreg_pass cinreg_amp cinreg_bias} {
@@ -1420,6 +1421,10 @@ core_place cinreg_divider 0.0 $base(cinreg_amp)
 set index 0
 foreach {net members} $core_nets {
     set column [expr {$channel + 2.0 + $pitch * $index}]
+    if {$net eq "-"} {
+        incr index
+        continue
+    }
     set levels {}
     foreach {cell port} $members {
         foreach place [core_ports $cell $port] {
@@ -1450,10 +1455,14 @@ foreach {net members} $core_nets {
     incr index
 }
 
-# GATE straight up from the pass stage's label to the amplifier's track, and
-# BOOST up over the amplifier's row to CASR, each on Metal5 from the lower
-# label, with a Metal4 jog along the upper track
-foreach {lower upper} {{cinreg_pass GATE} {cinreg_amp GATE} {cinreg_amp BOOST} {cinreg_amp CASR}} {
+# GATE and TOP straight up from the pass stage's labels to the amplifier's
+# tracks, and BOOST up over the amplifier's row to CASR, each on Metal5 from
+# the lower label, with a Metal4 jog along the upper track
+foreach {lower upper} {
+    {cinreg_pass GATE} {cinreg_amp GATE}
+    {cinreg_pass TOP} {cinreg_amp TOP}
+    {cinreg_amp BOOST} {cinreg_amp CASR}
+} {
     lassign [lindex [core_ports {*}$lower] 0] x low
     lassign [lindex [core_ports {*}$upper] 0] start high
     wire metal4 0.3 $start $high $x $high
