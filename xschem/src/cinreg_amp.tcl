@@ -77,8 +77,8 @@ pmos MKICKL VSS FOLDL BIASP VIN 0.3u 0.5u 1 "off while BIASP sits below FOLDL"
 # The tail, the level sink and the booster load are mirrored from the source
 # line with its sections, so the pair never draws more than the sources give
 # while a range change moves the lines.
-pmos MBPT NBIAS BIASP VIN VIN 3.4u 10u 1 "tail about IBIAS/2"
-pmos MBPTH NBIAS BIASPH VIN VIN 30.6u 10u 9 "high-range section"
+pmos MBPT NBIAS BIASP VIN VIN 3.6u 10u 1 "tail about IBIAS/2"
+pmos MBPTH NBIAS BIASPH VIN VIN 32.4u 10u 9 "high-range section"
 nmos MBNT NBIAS NBIAS VSS VSS 2u 4u 1 "matches MTAIL"
 
 # TOP OF THE SWING
