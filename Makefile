@@ -41,7 +41,7 @@ PYTHON_EXE ?= python3
 
 layout: build/cinreg_core.gds
 
-build/cinreg_core.gds: layout/cinreg_core.tcl layout/rhigh_marks.py
+build/cinreg_core.gds: layout/cinreg_core.tcl layout/rhigh_marks.py $(wildcard xschem/src/*.tcl)
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cinreg_core.tcl > build/gds/magic.log 2>&1 \
 	    || { tail -n 20 build/gds/magic.log; exit 1; }
