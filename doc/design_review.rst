@@ -204,3 +204,59 @@ signoff/cinreg.toml`` on the extracted core at every corner.
        over 20 us at the end of each hold.
      - ramp_ringing, ramp_sustained_ripple; a tcltest case of a 300 kHz
        ring
+
+Offset by device group
+----------------------
+
+Finding 11 asks for the amplifier's offset to be sized from the
+input-referred sum over the pair and every load. The table gives each
+group's share at tt, 1.2 V, low range and 100 uA, from the operating point
+of ``accuracy`` (gm1 = 0.943 uS, 29 nA in each input device). sigma(Vt) is
+the kit's mismatch coefficient over the square root of the gate area (3.9
+mV um for sg13_lv_nmos, 2.2 mV um for sg13_lv_pmos), and the offset column
+includes the current-factor term. The cascode bias reaches the input only
+through the output conductance of M3 and M10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - W/L (um)
+     - sigma(Vt) each (mV)
+     - gm/gm1
+     - Input offset, 1 sigma (mV)
+   * - Pair M1, M2
+     - 8/2
+     - 0.98
+     - 1.00
+     - 1.38
+   * - Folded sources M3, M4
+     - 12.5/10
+     - 0.20
+     - 3.55
+     - 0.99
+   * - Sinks M9, M10
+     - 4/20
+     - 0.44
+     - 2.52
+     - 1.56
+   * - Cascodes and their bias
+     - 8/0.5 (M5, M6)
+     - 1.10
+     - 0.021
+     - 0.14
+   * - Level and fold sinks MLEVELSINK, MFOLDSINK
+     - 1/32
+     - 0.69
+     - 0.23
+     - 0.23
+   * - Root-sum-square
+     -
+     -
+     -
+     - 2.32 (3.09 at VOUT)
+
+The same ``accuracy`` bench with 29 mismatch samples at tt and 1.05 V
+gave a sigma of 3.06 mV at VOUT at 100 uA and 3.03 mV at 5 uA, which the
+sum predicts. The sinks and the pair dominate. The high-range sections,
+nine times the area of the low-range units, are not in this sum.
