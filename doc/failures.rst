@@ -384,3 +384,37 @@ Range switch of the drawn core
   the bias lines from the switching nets (5 fF). The row reads 47.2 mV, on
   the rise of RANGE at 1.05 V. The extracted bench takes about 16 minutes
   alone, and a run on a loaded machine ran past its 30 minute time-out.
+
+Start-up at ss -40 C after the fold-source revision
+---------------------------------------------------
+
+Runs of ``enable`` on the schematic, after the fold sources were made
+equal and the booster lightened.
+
+- Symptom: enable_settle read 36.9 to 41.8 us at ss_m40c_1v05 in the low
+  range, against 20 us. GATE did not move for 12 us after EN.
+- Cause: while EN is low, MBOOST holds BOOST at VIN, and after EN it
+  drains only on MBOOSTLOAD's 0.14 uA into CZERO (2.2 pF), so the cascodes
+  M5 and M6 stay off. GATE then slews from VIN on a 22 nA tail.
+- Attempts, on the amplifier alone: (1) an NMOS kick from BOOST to VSNS
+  gated by GATE gave about 40 us, because it held BOOST at 0 V and FOLDR
+  followed GATE down; (2) the kick with a diode stop and a 1u/1u aid from
+  GATE to VSNS gated by BOOST gave 17.0 to 28.1 us, but overshoot at tt
+  rose to 20 %; (3) the aid at 0.3u/2u gave 24.6 us and 1.7 % at tt, but
+  at ss -40 C every ``stability`` point then found the loop at a false
+  operating point (VOUT 0.27 to 0.59 V, FOLDR at VIN), because the aid
+  pulled GATE to VOUT while the booster was locked and so switched the
+  kick off; (4) the kick alone gave about 36 us. All four were taken out.
+
+- Symptom: enable_overshoot read 23.5 % at tt and 44.2 % at ff_85c_1v32
+  when EN rises with RANGE high and 10 mA of load.
+- Cause: MPS alone can't carry 10 mA, so the faster amplifier drives GATE
+  to the bottom (0.22 V at tt) before HISLOW lets MPL in. The sensed
+  excess then turns MPL fully on, LARGEGATE falls past its final value,
+  and VOUT peaks at 0.98 V (1.15 V at ff). The slower amplifier before
+  reached only about 0.7 V on GATE when MPL came in (1.5 %).
+
+- Symptom: range_switch read 129 mV at ss_m40c_1v05 on the rise of RANGE.
+- Cause: HISLOW releases SENSECAS while IPASS is still ramping, so the
+  threshold (24 times IPASS) is near zero and MPL turns on under a 100 uA
+  load: +129 mV, then -55 mV. The amplifier holds GATE through the edge.
