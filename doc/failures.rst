@@ -418,3 +418,19 @@ equal and the booster lightened.
 - Cause: HISLOW releases SENSECAS while IPASS is still ramping, so the
   threshold (24 times IPASS) is near zero and MPL turns on under a 100 uA
   load: +129 mV, then -55 mV. The amplifier holds GATE through the edge.
+
+False operating points without gmin stepping
+--------------------------------------------
+
+- Symptom: in the mismatch runs of ``accuracy`` at tt and 1.05 V, about
+  half of the high-range points read 0.775 to 0.787 V against 0.80 V, and
+  some low-range points at 300 uA read 0.28 to 0.68 V. Across the four
+  corners, 50 of 240 runs gave no operating point.
+- Cause: the spice options ``gminsteps=0 klu`` had been set to speed up the
+  extracted core. With gmin stepping off, source stepping failed, and
+  ngspice fell back on a transient operating point, which stopped before
+  SLOWHIB and SLOWHI (4.4 MOhm into 2 pF) had settled. SLOWHIB sat at 0.35
+  V with HIB at 0 V, so the high-range sections were half joined. The same
+  sample with gmin stepping reads 0.802 V, and a transient run from the
+  false point moves to it.
+- Fix: gmin stepping is back on in both configurations, with KLU kept.
