@@ -43,6 +43,7 @@ layout: build/cinreg_core.gds
 
 build/cinreg_core.gds: layout/cinreg_core.tcl layout/rhigh_marks.py $(wildcard xschem/src/*.tcl)
 	@mkdir -p build/gds
+	rm -f build/gds/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cinreg_core.tcl > build/gds/magic.log 2>&1 \
 	    || { tail -n 20 build/gds/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_marks.py build/gds/*.gds

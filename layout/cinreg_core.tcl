@@ -179,7 +179,8 @@ proc mos {name type drain gate source w l {nf 1} {bus ""}} {
     if {$nf > 1} {
         lassign [pin $name D0] first y
         set pitch [expr {[x $name S1] - $first}]
-        if {$pitch < 0.85} {
+        # an exit reaches 0.6 um past its strip, and the next strip's Metal1 needs 0.18 um more
+        if {$pitch < 0.93} {
             error "$name: strips [format %.2f $pitch] um apart leave no room for the sideways exits; draw single fingers"
         }
         for {set index 0} {$index <= $nf} {incr index} {
@@ -313,6 +314,8 @@ proc mirror {type w l members {order {}}} {
         via $x $level 1 2 0.3
         lappend row(bus,$net) $x $level
     }
+    # a tie strip above the group must clear the highest gate line
+    set row(group_top) [expr {max($row(group_top), $tallest + 0.6 * [llength $gates])}]
     foreach net $gates {
         set xs {}
         foreach {x y} $row(bus,$net) {
@@ -594,6 +597,21 @@ proc tracks {ports order {guard 0} {inner {}}} {
         set vin [expr {[info exists track(lower,VIN)] ? $track(lower,VIN) : $track(upper,VIN)}]
         wire metal4 0.5 $well_left $vin $edge $vin
         via $well_left $vin 1 4 0.45
+    }
+
+    # Inner nets are named on their tracks, for the project's extraction. The
+    # core's checks read the top cell's labels alone.
+    foreach band {lower upper} {
+        foreach net $nets($band) {
+            if {$net in $ports || [info exists labelled($net)]} {
+                continue
+            }
+            set labelled($net) 1
+            set x [tcl::mathfunc::min {*}$span($band,$net)]
+            set y $track($band,$net)
+            box values ${x}um ${y}um ${x}um ${y}um
+            label $net c metal4
+        }
     }
 
     # port labels
@@ -1172,7 +1190,7 @@ proc device {devices name} {
     lassign [dict get $devices $name] kind nets w l ng
     lassign $nets drain gate source
     set finger [expr {double($w) / $ng}]
-    if {$ng == 1 || $l >= 0.5} {
+    if {$ng == 1 || $l >= 0.6} {
         mos $name $kind $drain $gate $source $finger $l $ng
     } else {
         for {set unit 0} {$unit < $ng} {incr unit} {
@@ -1256,8 +1274,8 @@ set amp [read_cell cinreg_amp]
 # renamed goes in one of these lists.
 set amp_switches(nmos) {MCUTN MSWN MOFFN MSWC MOFFC}
 set amp_switches(pmos) {MCUTP MSWP MOFFP MDIODESW MZEROSW}
-set amp_slow_resistors {RSLOWHIB RSLOWHI RJOINP RJOINN RJOINC}
-set amp_slow_capacitors {CSLOWHIB CSLOWHI}
+set amp_slow_resistors {RSLOWHIB RSLOWHI RDIODEOFF RJOINP RJOINN RJOINC}
+set amp_slow_capacitors {CSLOWHIB CSLOWHI CDIODEOFF}
 
 block cinreg_amp {
     group_start
@@ -1265,18 +1283,23 @@ block cinreg_amp {
     source_mirror $amp nmos 4 2 {
         {MBN 1} {MBN2 1} {MBNT 1} {MTAIL 1}
     } {MBN MTAIL MBNT MBN2}
-    # sink mirror: M9 and M10 at the centre, their sections interleaved about
-    # them, the cascode bias replica and its section at the ends
+    # Sink mirror: M9 and M10 at the centre, their sections interleaved about
+    # them, the cascode bias replica and its section at the ends. The replica's
+    # section keeps the 2 um fingers of the source, since one merged 18 um
+    # finger set SINKR 40 mV lower in the high range.
     source_mirror $amp nmos 20 4 {
-        {M9 1} {M10 1} {M9H 3 merged} {M10H 3 merged} {MCASBASE 1} {MCASBASEH 1 merged}
+        {M9 1} {M10 1} {M9H 3 merged} {M10H 3 merged} {MCASBASE 1} {MCASBASEH 1}
     } {MCASBASEH M9H M10H M9H M9 M10 M10H M9H M10H MCASBASE}
+    # the level sink and its match on the fold node, side by side
     device $amp MLEVELSINK
+    device $amp MFOLDSINK
     # cascode about its replica
     source_mirror $amp nmos 1 4 {{M8 4} {MCASN 1}} {M8 M8 MCASN M8 M8}
     # input pair, common centroid
     source_mirror $amp nmos 2 4 {{M1 2} {M2 2}} {M1 M2 M2 M1}
-    # the booster's load beside the booster, which keeps BOOST short
+    # the booster's load and the fold kick beside the booster, which keeps BOOST short
     device $amp MBOOSTLOAD
+    device $amp MFOLDKICK
     group_end nmos
     junction
 
@@ -1285,13 +1308,15 @@ block cinreg_amp {
     # joins GATE to the pass stage right above them.
     group_start
     # cascodes, common centroid, the top replica between them
-    source_mirror $amp pmos 0.5 4 {{M5 2} {M6 2} {MTOP 1}} {M5 M6 MTOP M6 M5}
-    # booster at the centre of its level diode
-    source_mirror $amp pmos 0.25 4 {{MLEVEL 8} {MBOOST 1}} \
-        [concat [lrepeat 4 MLEVEL] MBOOST [lrepeat 4 MLEVEL]]
+    source_mirror $amp pmos 0.5 4 {{M5 2} {M6 2} {MTOP 2}} {M5 M6 MTOP MTOP M6 M5}
+    # Booster at the centre of its level diode. Its two fingers are single
+    # units, because strips at L = 0.25 um are too close for the sideways exits.
+    source_mirror $amp pmos 0.25 4 {{MLEVEL 8} {MBOOST 2}} \
+        [concat [lrepeat 4 MLEVEL] MBOOST MBOOST [lrepeat 4 MLEVEL]]
     # In the high range GATECAP hangs on CGATE, so its own wiring loads GATE.
     # Its switch and resistor stand beside CGATE.
     device $amp MGATESW
+    device $amp MKICKL
     group_end pmos
     junction
 
@@ -1311,11 +1336,14 @@ block cinreg_amp {
     # stand together, because BIASP's gate line runs beside BIASPH's over
     # their span. The sections are merged into wide units to keep the row short.
     source_mirror $amp pmos 10 2.5 {
-        {MBP 1} {M3 1} {M4 1} {MCASFEED 1} {MTOPSRC 1} {MBPT 1}
-        {MBPH 1 merged} {M3H 5 merged} {M4H 5 merged} {MCASFEEDH 1 merged}
+        {M3 1} {M4 1} {MCASFEED 1} {MTOPSRC 1} {MBPT 1}
+        {M3H 5 merged} {M4H 5 merged} {MCASFEEDH 1 merged}
         {MTOPSRCH 1 merged} {MBPTH 2 merged}
-    } {M3H M4H M3H M4H M3H MBPT MCASFEED M3 MBP M4 MTOPSRC M4H M3H M4H M3H M4H
-        MBPH MBPTH MCASFEEDH MBPTH MTOPSRCH}
+    } {M3H M4H M3H M4H M3H MBPT MCASFEED M3 M4 MTOPSRC M4H M3H M4H M3H M4H
+        MBPTH MCASFEEDH MBPTH MTOPSRCH}
+    # The source diodes are shorter than the sources, so they have a mirror of
+    # their own at the right, next to the diode switch.
+    source_mirror $amp pmos 5 6 {{MBP 1} {MBPH 3}} {MBPH MBP MBPH MBPH}
     group_end pmos
     junction
 
