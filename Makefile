@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/cinreg_core.toml
 CORNER := tt_27c_1v20
 MAIN_BENCHES := regulate accuracy loadstep stability iq
 
-.PHONY: all schematics netlists layout kit-rules png sim tcltest signoff pending test crossings clean
+.PHONY: all schematics netlists layout extracted kit-rules png sim tcltest signoff pending test crossings clean
 
 all: netlists
 
@@ -48,6 +48,20 @@ build/cinreg_core.gds: layout/cinreg_core.tcl layout/rhigh_marks.py $(wildcard x
 	    || { tail -n 20 build/gds/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_marks.py build/gds/*.gds
 	cp build/gds/cinreg_core.gds $@
+
+# EXTRACTED CELLS
+# Flat, capacitance only, with the parallel fingers of a device merged, and
+# the nets named as in the schematic so that the benches' probes reach them.
+# Each comes from its own GDS in build/gds.
+extracted: $(CELLS:%=build/pex/%.spice) build/pex/cinreg_core.spice
+
+build/pex/%.spice: build/cinreg_core.gds layout/extract_names.py layout/extract.tcl build/cinreg_core.spice
+	@mkdir -p build/pex
+	rm -f $@ build/pex/$*.ext
+	$(PYTHON_EXE) layout/extract_names.py build/gds/$*.gds $* build/pex/$*.gds build/cinreg_core.spice
+	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > $*.log 2>&1 \
+	    || { tail -n 20 $*.log; exit 1; }
+	@grep -q '^.subckt $* ' $@ || { tail -n 20 build/pex/$*.log; exit 1; }
 
 # The project's own measure of LU.b and the wide-metal spacing rules on the core.
 kit-rules: build/cinreg_core.gds
@@ -90,7 +104,7 @@ crossings: netlists
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
