@@ -95,10 +95,13 @@ The project's own rows:
 | ramp_sustained_ripple | at most 1 mV | 0.0001 mV | | 0.0002 mV | refused | pending |
 | range_load_undershoot | at most 120 mV | 77.4 mV | refused | 79.1 mV | 29.3 mV | pending |
 
-On the extracted core, before the layout was reordered to keep GATE,
-VSNS and the fold nodes apart, `signoff sim signoff/cinreg.toml stability
---corner tt_27c_1v20` gave pm_low_light 27.7 deg and pm_high_200u 11.9
-deg. The rows will move to the extracted netlist once its runs fit in CI.
+The rows of signoff/cinreg.toml now run on netlists that `make extracted`
+writes in build/pex. Magic extracts each drawn cell flat, with capacitance
+only and the parallel fingers of every device merged (285 devices in the
+core, against 752 in signoff's own extraction), and the nets carry the
+schematic's names, so that the benches' probes reach them. signoff takes
+each as the cell's `extracted` netlist after matching it with the
+schematic and with Magic's capacitance.
 
 ## Setting up
 
