@@ -434,3 +434,30 @@ False operating points without gmin stepping
   sample with gmin stepping reads 0.802 V, and a transient run from the
   false point moves to it.
 - Fix: gmin stepping is back on in both configurations, with KLU kept.
+
+Redrawing the amplifier and the project's extraction
+----------------------------------------------------
+
+- Symptom: ``make layout`` stopped at MBOOST (strips 0.63 um apart). Cause:
+  two fingers at L = 0.25 um went into the mirror as one two-strip unit.
+  Fix: two single-finger units.
+- Symptom: M1.b and M2.b errors at MTOP. Cause: at L = 0.5 um the 0.88 um
+  strip pitch passed the script's 0.85 um check, but a sideways exit
+  reaches 0.6 um past its strip. Fix: the check is 0.93 um, and devices
+  under L = 0.6 um are split into single fingers.
+- Symptom: LVS found CASBASEH joined to VSS. Cause: the merged 18 um
+  MCASBASEH made its group taller than 16 um, and the upper tie strip fell
+  on the fourth gate line. Fix: a mirror raises the group's top to its
+  highest gate line.
+- Symptom: the guard refused vout_drawn at ss_85c_1v05 (SINKR 122 mV).
+  Cause: MCASBASEH drawn as one 18 um finger against nine 2 um fingers in
+  the schematic, which the narrow-width terms of the model move. Fix:
+  MCASBASEH keeps its 2 um fingers (SINKR 163 mV).
+- Symptom: a Tcl error in the layout script left the old GDS in place and
+  ``make layout`` passed. Cause: Magic exits 0 after a script error. Fix:
+  the rule deletes the old GDS first.
+- Symptom: the first own extraction gave 0.22 V at 5 uA and a singular
+  matrix. Cause: Magic's resistor-body nodes carry only capacitance. Fix:
+  1e15 Ohm from each to VSS.
+- Symptom: Magic's subcircuit line left out VOUT and listed inner labels.
+  Fix: the port line is taken from the schematic.
