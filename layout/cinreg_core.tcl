@@ -1102,6 +1102,7 @@ block cinreg_pass {
     tap RBLEEDR 4 BLEEDGATE
     mim CHISLOW HISLOW VSS 18 18
     mim CBLEED BLEEDGATE VSS 30 30
+    mim CFWD LARGEGATE VOUT 16 16
     junction
 
     group_start
