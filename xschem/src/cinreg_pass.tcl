@@ -61,8 +61,9 @@ nmos MLEAKS VOUT LEAK VSS VSS 50u 1u 50 "50 x the replica into VOUT"
 
 # The MPS replica's gate sits on the amplifier's fold-node replica, some
 # 4 kT/q above the top of the saturated swing. The mirror's gain of 30 makes
-# up for that, so at ff 85 C the sink takes about what MPS passes with its
-# gate 25 mV below the top. It draws about 0.7 uA at typical.
+# up for that with room: at ff 85 C and 1.32 V the sink takes some 136 uA and
+# holds GATE about 75 mV under the top. It draws about 2.4 uA at typical,
+# most of the low-range quiescent current.
 pmos MLEAKTOP LEAKTOP TOP VIN VIN 10u 0.13u 5 "quarter of MPS, 2 um fingers"
 nmos MLEAKTOPD LEAKTOP LEAKTOP VSS VSS 1u 1u 1 "replica diode"
 nmos MLEAKTOPS VOUT LEAKTOP VSS VSS 30u 1u 30 "30 x the replica into VOUT"
