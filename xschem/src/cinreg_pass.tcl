@@ -26,6 +26,7 @@ pmos MLEAKXDIODE LEAKX LEAKX VIN VIN 4u 0.5u 1 "leakage mirror"
 pmos MLEAKXOUT CONTROL LEAKX VIN VIN 4u 0.5u 1 "returns the leakage to X, so MPL stays off at ff 85 C"
 rhigh RSLOW CONTROL LARGEGATE 0.5u 110u "370 kOhm, handover pole, no DC"
 pmos MPL VOUT LARGEGATE VIN VIN 800u 0.13u 80 "10 mA with 0.2 V across at 1.05 V"
+cmim CFWD LARGEGATE VOUT 16u 16u "0.39 pF, above the RSLOW pole VOUT carries MPL's gate, whatever MPL's own overlap"
 pmos MLOFF LARGEGATE HISLOW VIN VIN 2u 0.13u 1 "holds MPL off in the low range"
 rhigh RHISLOW HI HISLOW 0.5u 720u "2.2 MOhm, hands MPL over gently"
 cmim CHISLOW HISLOW VSS 18u 18u "0.5 pF to VSS, MPL held off at power-up"
@@ -60,8 +61,9 @@ nmos MLEAKS VOUT LEAK VSS VSS 50u 1u 50 "50 x the replica into VOUT"
 
 # The MPS replica's gate sits on the amplifier's fold-node replica, some
 # 4 kT/q above the top of the saturated swing. The mirror's gain of 30 makes
-# up for that, so at ff 85 C the sink takes about what MPS passes with its
-# gate 25 mV below the top. It draws about 0.7 uA at typical.
+# up for that with room: at ff 85 C and 1.32 V the sink takes some 136 uA and
+# holds GATE about 75 mV under the top. It draws about 2.4 uA at typical,
+# most of the low-range quiescent current.
 pmos MLEAKTOP LEAKTOP TOP VIN VIN 10u 0.13u 5 "quarter of MPS, 2 um fingers"
 nmos MLEAKTOPD LEAKTOP LEAKTOP VSS VSS 1u 1u 1 "replica diode"
 nmos MLEAKTOPS VOUT LEAKTOP VSS VSS 30u 1u 30 "30 x the replica into VOUT"
