@@ -27,6 +27,20 @@ pmos MKICKSENSE kick pbias VIN VIN 1u 2u 2 "40 nA lifts kick once the core runs"
 nmos MKICKRESET kick enb VSS VSS 0.15u 0.13u 1 "re-arms the start-up while EN is low"
 cmim C1 kick VSS 4u 4u "24 fF, keeps kick low through the supply ramp"
 
+# START-UP CURRENT
+# The amplifier runs at its high-range current for the first microseconds
+# after EN in either range, so its lines and its output slew on 1 uA rather
+# than 100 nA. The window is timed on the core current and ends later on a
+# slow cold corner, where the low-range start is slowest.
+pmos MSTARTSRC timer pbias VIN VIN 0.5u 2u 1 "20 nA into CSTART"
+cmim CSTART timer VSS 15u 15u "0.35 pF, window about 5 us at tt"
+nmos MSTARTRESET timer enb VSS VSS 0.15u 0.13u 1 "empties CSTART while EN is low"
+nmos MSTARTIN starting timer VSS VSS 1u 0.13u 1 "trips near VTN at 20 nA"
+pmos MSTARTLOAD starting pbias VIN VIN 0.5u 2u 1 "20 nA load"
+nmos MSTARTCLEAR starting enb VSS VSS 0.15u 0.13u 1 "clears the window while EN is low"
+nmos MREPSTART phigh starting repdrain VSS 0.6u 0.13u 1 "beside MREPON through the window"
+nmos MREPHOLD phigh HI repdrain VSS 0.6u 0.13u 1 "beside MREPON until HI falls"
+
 # OUTPUT MIRRORS
 pmos MAMP IAMP pbias VIN VIN 2.5u 2u 5 "100 nA, always on"
 pmos MAMPHIGH IAMP phighslow VIN VIN 22.5u 2u 45 "900 nA more in the high range"
@@ -42,6 +56,13 @@ pmos MRELEASEON phigh high releasefeed VIN 0.3u 0.13u 1 "release on while ramp i
 pmos MGATEOFF phigh enable VIN VIN 0.3u 0.13u 1 "phigh to VIN at once when EN falls"
 rhigh RHIGHGATE phigh phighslow 0.5u 720u "2.2 MOhm, high-range currents ramp over about 3 us"
 cmim CHIGHGATE VIN phighslow 18u 18u "0.5 pF to VIN"
+
+# HIGH-RANGE CURRENTS UP
+# HI waits for the pass threshold. On a slow cold corner the ramp trips
+# high and low within a few microseconds while IPASS takes some 10 us, and
+# the sense released early would meet a threshold near zero.
+pmos MREADYSENSE ready phighslow VIN VIN 2.5u 2u 5 "100 nA once the high-range gate is down"
+nmos MREADYLOAD ready nbias VSS VSS 2u 2u 2 "40 nA, ready at 40 % of the nominal current"
 
 # RANGE REQUEST
 pmos MREQRANGE requestb RANGE VIN VIN 0.3u 0.5u 1 "drives only R2"
@@ -76,13 +97,15 @@ pmos MCKEEP delayedb delayed VIN VIN 0.15u 6u 1 "weak keeper, clears early in a 
 nmos MCKEEPN delayedb delayed VSS VSS 0.15u 6u 1 "weak keeper, clears early in a supply ramp"
 
 # OUTPUT GATING
-pmos MHIBDELAY HIB delayed VIN VIN 0.3u 0.13u 1 "NAND of delayed, high, kick and enable"
+pmos MHIBDELAY HIB delayed VIN VIN 0.3u 0.13u 1 "NAND of delayed, high, kick, enable and ready"
 pmos MHIBHIGH HIB high VIN VIN 0.3u 0.13u 1 "HIB high while ramp is high"
 pmos MHIBKICK HIB kick VIN VIN 0.3u 0.13u 1 "HIB high until the core runs"
 pmos MHIBEN HIB enable VIN VIN 0.3u 0.13u 1 "HIB high at once when EN falls"
-nmos MHIBDELAYN HIB delayed hibstack1 VSS 0.6u 0.13u 1 "four in series"
-nmos MHIBHIGHN hibstack1 high hibstack2 VSS 0.6u 0.13u 1 "four in series"
-nmos MHIBKICKN hibstack2 kick hibstack3 VSS 0.6u 0.13u 1 "four in series"
-nmos MHIBENN hibstack3 enable VSS VSS 0.6u 0.13u 1 "four in series"
+pmos MHIBREADY HIB ready VIN VIN 0.3u 0.13u 1 "HIB high until IPASS is up"
+nmos MHIBDELAYN HIB delayed hibstack1 VSS 0.6u 0.13u 1 "five in series"
+nmos MHIBHIGHN hibstack1 high hibstack2 VSS 0.6u 0.13u 1 "five in series"
+nmos MHIBKICKN hibstack2 kick hibstack3 VSS 0.6u 0.13u 1 "five in series"
+nmos MHIBENN hibstack3 enable hibstack4 VSS 0.6u 0.13u 1 "five in series"
+nmos MHIBREADYN hibstack4 ready VSS VSS 0.6u 0.13u 1 "five in series"
 pmos MHI HI HIB VIN VIN 0.6u 0.13u 1 "output drive"
 nmos MHIN HI HIB VSS VSS 0.3u 0.13u 1 "output drive"
