@@ -928,10 +928,17 @@ block cinreg_bias {
     mos MHIBDELAYN nmos HIB delayed hibstack1 0.6 0.13
     mos MHIBHIGHN nmos hibstack1 high hibstack2 0.6 0.13
     mos MHIBKICKN nmos hibstack2 kick hibstack3 0.6 0.13
-    mos MHIBENN nmos hibstack3 enable VSS 0.6 0.13
+    mos MHIBENN nmos hibstack3 enable hibstack4 0.6 0.13
+    mos MHIBREADYN nmos hibstack4 ready VSS 0.6 0.13
     mos MHIN nmos HI HIB VSS 0.3 0.13
     mos MKICKRESET nmos kick enb VSS 0.15 0.13
     mos MREPON nmos phigh high repdrain 0.6 0.13
+    mos MREPSTART nmos phigh starting repdrain 0.6 0.13
+    mos MREPHOLD nmos phigh HI repdrain 0.6 0.13
+    mos MREADYLOAD nmos ready nbias VSS 1 2 2
+    mos MSTARTIN nmos starting timer VSS 1 0.13
+    mos MSTARTCLEAR nmos starting enb VSS 0.15 0.13
+    mos MSTARTRESET nmos timer enb VSS 0.15 0.13
     mos MCOREON nmos pbias enable coredrain 0.3 0.13
     mos MCOREOFFN nmos nbias enb VSS 0.3 0.13
     mos MENINVN nmos enb EN VSS 0.15 0.13
@@ -956,6 +963,10 @@ block cinreg_bias {
     mos MHIBKICK pmos HIB kick VIN 0.3 0.13
     mos MHIBHIGH pmos HIB high VIN 0.3 0.13
     mos MHIBDELAY pmos HIB delayed VIN 0.3 0.13
+    mos MHIBREADY pmos HIB ready VIN 0.3 0.13
+    mos MREADYSENSE pmos ready phighslow VIN 0.5 2 5
+    mos MSTARTSRC pmos timer pbias VIN 0.5 2
+    mos MSTARTLOAD pmos starting pbias VIN 0.5 2
     mos MCKEEP pmos delayedb delayed VIN 0.15 6
     mos MCINV pmos delayed delayedb VIN 0.3 0.13
     mos MCUP2 pmos delayedb high celltop 0.6 0.13
@@ -1001,6 +1012,7 @@ block cinreg_bias {
     mim CHIGHGATE VIN phighslow 18 18
     mim C2A VIN ramp 22.35 22.35
     mim C2B VIN ramp 22.35 22.35
+    mim CSTART timer VSS 15 15
 
     # the core's nodes nearest the row, the outputs between the rails, and every
     # node that moves with RANGE or EN beyond them
