@@ -461,3 +461,60 @@ Redrawing the amplifier and the project's extraction
   1e15 Ohm from each to VSS.
 - Symptom: Magic's subcircuit line left out VOUT and listed inner labels.
   Fix: the port line is taken from the schematic.
+
+Handover margins and release on the drawn core
+----------------------------------------------
+
+- Symptom: on the extracted core pm_high_200u and pm_high_1m read 30.4 and
+  36.4 deg at tt, against 47.6 and 50.1 on the schematic. With MPL alone
+  at pre_layout=0 the schematic gave 28.3 and 30.5.
+- Cause: the schematic's margins rested on MPL's gate overlap and fringe
+  capacitance, which the kit's model adds before layout only.
+- Fix: CFWD, 0.39 pF from LARGEGATE to VOUT. Above the RSLOW pole VOUT
+  then carries MPL's gate, whatever its overlap. Sizes of 8, 12 and 16 um
+  were tried, and a capacitor to VIN, which gave 1 to 5 deg only; 16 um
+  was the smallest that kept 200 uA above 60 deg at pre_layout=0. It costs
+  pm_high_full some 15 deg (63.0 at tt). The extracted core then read
+  52.8 and 57.6 deg.
+- Symptom: release_overshoot read 136.6 mV at ss_m40c_1v05 before CFWD.
+  Cause: MPL stays on through the lag of RSLOW into its gate, and the
+  release pull-ups are weak when cold. Fix: CFWD lifts LARGEGATE with
+  VOUT (45.0 mV).
+
+Start-up and range change in the bias cell
+------------------------------------------
+
+- Symptom: the low range took 37 to 42 us to settle after EN at
+  ss_m40c_1v05. Cause: the amplifier started on its 100 nA, so BIASP,
+  BOOST and GATE slewed in turn. Fix: for about 5 us after EN, timed on
+  the core current into CSTART, the amplifier runs at its high-range
+  current in either range (15.4 and 15.6 us).
+- Symptom: MPL turned on at the rise of RANGE at ss_m40c_1v05 (129 mV).
+  Cause: at 1.05 V and -40 C the bias ramp trips high and low about 3 us
+  apart while IPASS takes about 10 us, so HISLOW released the sense with
+  the threshold near zero. Fix: HI also waits for a comparator on the
+  high-range gate line (100 nA against 40 nA), a fifth input of the HIB
+  gate (31.2 mV).
+- Symptom: a bump at the fall of RANGE at ss_m40c_1v05 (64 mV), where the
+  threshold lies below the 100 uA load. Cause: the replica lifted the
+  high-range gate line at once, so IPASS faded before MLOFF cut MPL.
+  Attempts: gating MRELEASEON by HI (64.4 mV); holding the replica on until
+  HI falls (46.5 mV, kept).
+
+Start-up overshoot at full load in the high range
+-------------------------------------------------
+
+- Symptom: enable_overshoot reads 23 to 30 % at tt and 40 to 44 % at
+  ff_85c_1v32 when EN rises with RANGE high and 10 mA of load; ss_85c_1v05
+  reads 7.8 %.
+- Cause: MPS alone can't carry 10 mA, so GATE falls to the bottom of its
+  swing before HISLOW lets MPL in. The sensed excess then drives CONTROL to
+  about 0.17 V and MPL fully on, and VOUT runs to 0.98 V (1.15 V at ff)
+  before the amplifier lifts GATE. Without MPL there is no overshoot.
+- Attempts: (1) a stronger MOFFL, no change; (2) CHISLOW of 36 um and of 4
+  pF, 21.8 and 20.5 % at tt; (3) a current limiter in series with MEXOUT,
+  gate on IPASS, 0.04 %, but 10 mA could no longer be delivered
+  (undershoot 857 mV at ss_85c_1v05); (4) the start-up window in the bias
+  cell, 29.5 %; (5) HI brought early during the window, 30.0 %.
+- Fix: open. MPL's drive needs a limit while GATE sits at the bottom of its
+  swing at start-up.
