@@ -15,6 +15,9 @@ rrange range_src range 10k
 xcore vin 0 vout vout vref en range cinreg_core
 xcout vout 0 cinreg_cout
 iload vout 0 5u
+* A regulator that is off, with VOUT pulled below ground by the ideal load,
+* is also a DC solution. The nodeset steers the operating point away from it.
+.nodeset v(vout)=0.8
 
 .control
 set num_threads=1

@@ -16,6 +16,9 @@ rrange range_src range 10k
 xcore vin 0 vout vsns vref en range cinreg_core
 xcout vout 0 cinreg_cout
 iload vout 0 {load}
+* A regulator that is off, with VOUT pulled below ground by the ideal load,
+* is also a DC solution. The nodeset steers the operating point away from it.
+.nodeset v(vout)=0.8 v(vsns)=0.8
 
 * PROBE
 vtian vout vsns dc 0 ac 0
