@@ -518,3 +518,27 @@ Start-up overshoot at full load in the high range
   cell, 29.5 %; (5) HI brought early during the window, 30.0 %.
 - Fix: open. MPL's drive needs a limit while GATE sits at the bottom of its
   swing at start-up.
+
+Operating points of a regulator that is off
+-------------------------------------------
+
+- Symptom: with gmin stepping back on, some ``accuracy`` mismatch samples
+  at ss_m40c_1v05 still read -0.1 to -0.9 V at single load points, and
+  ``stability`` at ss_m40c_1v05 found VOUT at -0.11 and -0.28 V in the low
+  range, which left the loop with no gain and the corner without figures.
+- Cause: a regulator that is off, with the ideal load current source
+  pulling VOUT below ground, is also a DC solution. Gmin stepping sometimes
+  lands on it. When gmin and source stepping both fail, ngspice's
+  transient operating point runs for 10 us without a supply ramp, which is
+  too short for the range-delay nodes, and the 10 mA source then drives
+  VOUT far negative (time step too small).
+- Attempts: (1) ``.nodeset`` on VOUT alone mended one of two points; (2) a
+  transient operating point of 150 us without a supply ramp mended the
+  low range but failed at 10 mA; (3) a resistive load mended every point,
+  but it raised pm_low_full at ss_m40c_1v05 from 53.8 to 84.4 deg, which
+  would ease the row, so it was not kept; (4) a power-up alone (no gmin
+  stepping) had not settled the low range after 150 us.
+- Fix: the nodeset on VOUT and VSNS, and a transient operating point that
+  ramps the supplies over 20 us and runs for 300 us. Every point of
+  ``stability`` at ss_m40c_1v05 then has a running loop, with the ideal
+  load kept.
