@@ -8,7 +8,7 @@ note "Sources and sinks have a high-range section of nine units that the range s
 # INPUT PAIR
 nmos M1 FOLDL FB TAIL VSS 8u 2u 2 "16 um2 a side, weak inversion"
 nmos M2 FOLDR VREF TAIL VSS 8u 2u 2 "matches M1"
-nmos MTAIL TAIL NBIAS VSS VSS 2u 4u 1 "IBIAS/2, sets fu with Cb"
+nmos MTAIL TAIL NBIAS VSS VSS 1.4u 4u 1 "0.7 of MBNT, sets fu with Cb"
 
 # FOLDED SOURCES
 pmos M3 FOLDL BIASP VIN VIN 12.5u 10u 1 "125 um2, pair half plus a branch of about 4.5 times it"
@@ -77,7 +77,7 @@ pmos MKICKL VSS FOLDL BIASP VIN 0.3u 0.5u 1 "off while BIASP sits below FOLDL"
 # The tail, the level sink and the booster load are mirrored from the source
 # line with its sections, so the pair never draws more than the sources give
 # while a range change moves the lines.
-pmos MBPT NBIAS BIASP VIN VIN 3.6u 10u 1 "tail about IBIAS/2"
+pmos MBPT NBIAS BIASP VIN VIN 3.6u 10u 1 "NBIAS about IBIAS/2"
 pmos MBPTH NBIAS BIASPH VIN VIN 32.4u 10u 9 "high-range section"
 nmos MBNT NBIAS NBIAS VSS VSS 2u 4u 1 "matches MTAIL"
 
@@ -122,6 +122,6 @@ cmim CB1 VSNS FOLDR 13.6u 13.6u "Cb 0.28 pF, VSNS to fold node"
 # the slow fold branches have no phase left. CGATE slows it in the low range
 # only. The switch sits on the VIN side, so it is fully on whatever the gate
 # voltage, and RGATE holds GATECAP at VIN while it is open.
-cmim CGATE GATE GATECAP 17u 17u "0.43 pF"
+cmim CGATE GATE GATECAP 20u 20u "0.6 pF"
 pmos MGATESW GATECAP SLOWHI VIN VIN 4u 0.13u 1 "on in the low range"
 rhigh RGATE GATECAP VIN 0.5u 1400u "4.4 MOhm"
