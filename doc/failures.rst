@@ -542,3 +542,25 @@ Operating points of a regulator that is off
   ramps the supplies over 20 us and runs for 300 us. Every point of
   ``stability`` at ss_m40c_1v05 then has a running loop, with the ideal
   load kept.
+
+Low-range margins of the drawn core
+-----------------------------------
+
+- Symptom: on the extracted core pm_low_light read 39.3 deg at tt and
+  pm_low_full 41.4 deg at ff_85c_1v32 (46.7 and 47.8 at tt on the
+  schematic).
+- Cause: at 5 uA the inner loop through Cb closes near 320 kHz, about where
+  the outer loop crosses (360 kHz). Some 7 deg went to ground capacitance
+  spread over ten nets (at most 1.7 deg each, on GATE, FOLDL and LEVEL), so
+  layout alone could not give the margin back. The light point asks for
+  more Cb squared over CGATE times gm1, the full point for less.
+- Attempts, each at tt on the extracted core (light / full, deg): CB1 15
+  um 47.3 / 39.8; CB1 16.5 um 52.8 / 34.7; CGATE 10 to 20 um 48.2 / 32.0
+  to 36.4 / 52.0; CZERO 14 to 32 um 43.7 / 38.3 to 37.6 / 46.6; RZERO
+  halved 39.4 / 46.8; the best of a grid of CB1, CGATE and CZERO 47.0 /
+  47.2; a variable PMOS capacitor on GATE 39.7 to 42.8 / 40.4 to 52.7.
+- Fix: the tail at 0.7 of its mirror (MTAIL 1.4 um) and CGATE at 0.6 pF
+  (20 um). Before the bias cell's start-up window this slowed the low
+  range's start at ss_m40c_1v05 past the regulate window (76 us to the
+  band); with the window vout_drawn holds there. The extracted margins
+  then lie between 49.4 deg (tt, pm_low_light) and 105 deg at every corner.
