@@ -79,7 +79,7 @@ pmos MKICKL VSS FOLDL BIASP VIN 0.3u 0.5u 1 "off while BIASP sits below FOLDL"
 # while a range change moves the lines.
 pmos MBPT NBIAS BIASP VIN VIN 3.6u 10u 1 "NBIAS about IBIAS/2"
 pmos MBPTH NBIAS BIASPH VIN VIN 32.4u 10u 9 "high-range section"
-nmos MBNT NBIAS NBIAS VSS VSS 2u 4u 1 "matches MTAIL"
+nmos MBNT NBIAS NBIAS VSS VSS 2u 4u 1 "tail mirror diode, MTAIL at 0.7 of it"
 
 # TOP OF THE SWING
 # TOP is a replica of the fold nodes for the leakage-tracking sink.
