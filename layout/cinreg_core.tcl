@@ -1101,7 +1101,7 @@ block cinreg_pass {
     mos MLEAKD nmos LEAK LEAK VSS 1 1
     mos MLEAKS nmos VOUT LEAK VSS 1 1 50
     mos MLEAKTOPD nmos LEAKTOP LEAKTOP VSS 1 1
-    mos MLEAKTOPS nmos VOUT LEAKTOP VSS 1 1 30
+    mos MLEAKTOPS nmos VOUT LEAKTOP VSS 1 1 27
     mos MBLEED nmos VOUT BLEEDGATE VSS 1 2 40
     group_end nmos
     junction

@@ -66,4 +66,4 @@ nmos MLEAKS VOUT LEAK VSS VSS 50u 1u 50 "50 x the replica into VOUT"
 # most of the low-range quiescent current.
 pmos MLEAKTOP LEAKTOP TOP VIN VIN 10u 0.13u 5 "quarter of MPS, 2 um fingers"
 nmos MLEAKTOPD LEAKTOP LEAKTOP VSS VSS 1u 1u 1 "replica diode"
-nmos MLEAKTOPS VOUT LEAKTOP VSS VSS 30u 1u 30 "30 x the replica into VOUT"
+nmos MLEAKTOPS VOUT LEAKTOP VSS VSS 27u 1u 27 "27 x the replica into VOUT"
