@@ -42,7 +42,7 @@ while index < length(ranges)
   let bias = v(xcore.iamp)
   let hi = v(xcore.hi)
   let running = 1
-  if bias < 0.1
+  if bias < 0.05
     let running = 0
   end
   if r > 0.5

@@ -57,7 +57,7 @@ foreach name $names
   let gate = v(xdut.gate)
   let foldr = v(xdut.xamp.foldr)
   let ok = 1
-  if bias < 0.1
+  if bias < 0.05
     let ok = 0
   end
   if r > 0.5

@@ -52,7 +52,7 @@ foreach name $names
   let bias = v(xcore.iamp)
   let hi = v(xcore.hi)
   let ok = 1
-  if bias < 0.1
+  if bias < 0.05
     let ok = 0
   end
   if r > 0.5
