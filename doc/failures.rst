@@ -564,3 +564,11 @@ Low-range margins of the drawn core
   range's start at ss_m40c_1v05 past the regulate window (76 us to the
   band); with the window vout_drawn holds there. The extracted margins
   then lie between 49.4 deg (tt, pm_low_light) and 105 deg at every corner.
+- Symptom: after that, 8 mismatch samples at ss_m40c_1v05 gave no figures
+  (the transient operating point failed, time step too small, at the first
+  point), and one at ff_85c_1v32 was read as a dead bias. Cause: the
+  transient operating point took 1 us steps, too coarse for the start at
+  -40 C; and the benches called the bias dead below 0.1 V, where the
+  amplifier's diode sits at 0.0999 V at ff 85 C and 1.05 V. Fix: 300 ns
+  steps (every point of the failing sample then converged), and a dead
+  bias is one below 50 mV (a dead one reads 0 V).
