@@ -572,3 +572,45 @@ Low-range margins of the drawn core
   amplifier's diode sits at 0.0999 V at ff 85 C and 1.05 V. Fix: 300 ns
   steps (every point of the failing sample then converged), and a dead
   bias is one below 50 mV (a dead one reads 0 V).
+
+Load steps of the drawn core
+----------------------------
+
+Scratch runs of ``loadstep`` at tt on the extracted core (undershoot,
+release overshoot and range-load undershoot in mV): 81.6, 132.6 and 152.6
+as extracted, against 62.3, 58.2 and 64.1 on the schematic.
+
+- Symptom: release_overshoot and range_load_undershoot miss on the drawn
+  core at every corner but ff_85c_1v32.
+- Cause: the extracted wiring, not MPL's missing overlap. Putting
+  pre_layout=1 back on MPL or on every device made every row worse (165.6
+  and 177.5), while removing every extracted capacitor gave 47.5 and 47.9.
+  Removing the capacitance of STARVED, RELEASE and RELEASEB alone brings
+  the release to 84.9 mV. These nets carry about 100 fF, and STARVED is
+  pulled down by one IPASS (0.5 uA), so the release fires about 100 ns
+  after the peak. The range-load undershoot has no single net to blame.
+- Attempts on the release: MSTARVE and MSTARVEREF both doubled (132.8);
+  both four times (128.8); MSTARVEREF four times alone, a trip near 40 uA
+  of MPS (81.1 in a scratch run, 84.7 at tt and 66.5 to 106.5 at the other
+  corners on the drawn core). The last broke the range handover at
+  ss_m40c_1v05 (range_load_undershoot 1154 mV, HI rising at 39.9 us with
+  MPL still off), so it was taken out.
+- Open question: in these runs VOUT moved 100 to 170 mV within 60 to 200
+  ns, in step with the GATE and RELEASEB edges, while the supply current
+  stayed under 1.2 mA and the load at 0.1 to 1 mA. That would need 25 to
+  100 mA into 50 pF. The output capacitor's units and inner nodes were
+  checked, and a tighter reltol changed nothing. Until this is explained,
+  the extracted load-step figures are in doubt (pending row
+  extracted_slew).
+
+Crossings on the drawn core
+---------------------------
+
+- Symptom: ``make crossings`` on the extracted core found the high range
+  refused by the guard at ff 85 C, 1.05 V with wcs passives, and at ff
+  -40 C, 1.32 V with bcs passives (SINKR 118 to 121 mV, under 4 kT/q),
+  and pm_low_light at 37.4 deg at ff -40 C.
+- Cause: the sink cascode's bias replica leaves M10 too little drain
+  voltage where the sinks run fast and the cascode's Vgs is small. Not yet
+  analysed further.
+- Fix: open (pending row crossings).
