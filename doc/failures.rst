@@ -607,10 +607,10 @@ Crossings on the drawn core
 ---------------------------
 
 - Symptom: ``make crossings`` on the extracted core found the high range
-  refused by the guard at ff 85 C, 1.05 V with wcs passives, and at ff
-  -40 C, 1.32 V with bcs passives (SINKR 118 to 121 mV, under 4 kT/q),
-  and pm_low_light at 37.4 deg at ff -40 C.
-- Cause: the sink cascode's bias replica leaves M10 too little drain
-  voltage where the sinks run fast and the cascode's Vgs is small. Not yet
-  analysed further.
+  refused by the guard at ff 85 C, 1.05 V with wcs passives (SINKR 118 to
+  121 mV, under 4 kT/q), and pm_low_light at 37.4 deg at ff -40 C, 1.32 V
+  with bcs passives.
+- Cause: at ff 85 C the sink cascode's bias replica leaves M10 too little
+  drain voltage. The cold fast corner's light-load margin was not yet
+  analysed.
 - Fix: open (pending row crossings).
