@@ -134,8 +134,9 @@ and KLayout as well, for the layout, its checks and `make png`.
 | EN | input | VIN-domain CMOS | high enables, low turns every current off and holds both pass gates at VIN |
 | RANGE | input | VIN-domain CMOS | high selects the 10 mA range, low the 300 uA range |
 
-The high range is released through an RC delay of 4 to 7 us after RANGE
-rises (or after EN, with RANGE high). The full 10 mA load may be drawn
+The high range is released through an RC delay of 4 to 7 us at typical
+after RANGE rises (or after EN, with RANGE high), and not before the
+high-range pass current is up. The full 10 mA load may be drawn
 20 us after RANGE rises. Before that, the load must stay within the low
 range.
 
@@ -148,7 +149,7 @@ range.
 | `spice/` | hand-written core and top-level subcircuits |
 | `benches/` | ngspice decks, one a bench |
 | `meas/` | Tcl measurements: Tian's loop gain (`tian.tcl`) and the ringing window (`ring.tcl`) |
-| `layout/` | Magic Tcl layout script of the core, the kit-rule script (`kit_rules.py`), the PNG writer |
+| `layout/` | Magic Tcl layout script of the core, the project's extraction (`extract.tcl`, `extract_names.py`, `make extracted`), the kit-rule script (`kit_rules.py`), the PNG writer |
 | `crossings/` | configuration and report of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
 | `tests/` | tcltest cases (`tests/all.tcl`), their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configuration, the copied limits of the specification, the pending list |
