@@ -48,60 +48,68 @@ the channel at the left.
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of this
-revision (`signoff run signoff/cinreg.toml`, schematic of the four leaf
-cells, no wire loads), except vout_drawn, which `signoff run
-signoff/cinreg_core.toml` takes on the core extracted from its layout. The
-corners are tt 27 C 1.20 V, ss -40 C 1.05 V, ss 85 C 1.05 V and ff 85 C
-1.32 V. "Refused" means that the bench guard found the loop without gain
-before the event (VOUT out of the band, or GATE outside the output
-branch's saturated swing), so the row fails there. Every row that is not
-met stands in `signoff/pending`.
-
-At ss -40 C the low range does not start, and at ff 85 C the light-load
-points sit with GATE just above the top of the saturated swing. Those two
-faults account for most of the open rows.
+Every figure below is from one run of `.ci/run` on a clean clone of this
+revision (`signoff run signoff/cinreg.toml` and `signoff run
+signoff/cinreg_core.toml`), and every one is simulated on the drawn core,
+extracted by `make extracted`. The corners are tt 27 C 1.20 V, ss -40 C
+1.05 V, ss 85 C 1.05 V and ff 85 C 1.32 V. "Refused" means that the bench
+guard found the loop without gain before the event, so the row fails
+there. Every row that is not met stands in `signoff/pending`, with its
+reason. The phase margins, the booster margins, the output over line and
+load, the ringing rows and the quiescent current are met at every
+corner. The load-step rows, the range change and start-up in the high
+range are not.
 
 | Row | Limit | tt | ss -40 C | ss 85 C | ff 85 C | Status |
 |---|---|---|---|---|---|---|
-| vout_typical | 0.768 to 0.832 V | 0.806 to 0.808 V | | | | met |
-| vout_low (1.05 and 1.32 V) | at least 0.768 V | 0.792 V | -0.974 V | 0.782 V | 0.808 V | pending |
-| vout_high (1.05 and 1.32 V) | at most 0.832 V | 0.809 V | | 0.804 V | 0.819 V | met |
-| vout_low_mismatch, vout_high_mismatch | 0.768 to 0.832 V | 50 of 240 runs without an operating point | | | | pending |
-| undershoot | at most 120 mV | 49.7 mV | refused | 59.1 mV | refused | pending |
-| settling | at most 5 us | 0.36 us | refused | 1.0 us | refused | pending |
-| pm_low_light | at least 45 deg | 48.5 deg | no op | 62.3 deg | refused | pending |
-| pm_low_full | at least 45 deg | 45.7 deg | no op | 52.8 deg | 45.7 deg | pending |
-| pm_high_light | at least 45 deg | 51.7 deg | no op | 46.9 deg | refused | pending |
-| pm_high_full | at least 45 deg | 76.2 deg | no op | 46.7 deg | 75.0 deg | pending |
-| ramp_ringing | at most 8 mV | 1.25 mV | | 1.92 mV | refused | pending |
-| iq_low | at most 4 uA | 4.02 uA | | | | pending |
-| iq_high | at most 80 uA | 43.7 uA | | | | met |
-| range_switch | at most 40 mV | 40.5 mV | refused | 41.0 mV | refused | pending |
-| enable_settle | at most 20 us | 18.1 us | refused | 21.0 us | refused | pending |
-| enable_overshoot | at most 5 % | 1.5 % | refused | 1.1 % | refused | pending |
-| bias_start | at most 10 us | 0 us | 0.15 us | | | met |
-| vout_drawn (extracted core) | 0.768 to 0.832 V | 0.808 to 0.810 V | low range 0.3 mV | 0.803 V | 0.819 V | pending |
+| vout_typical | 0.768 to 0.832 V | 0.7993 to 0.8015 V | | | | met |
+| vout_corners | 0.768 to 0.832 V | 0.7993 to 0.8015 V | 0.7974 to 0.8008 V | 0.7985 to 0.8007 V | 0.7978 to 0.8005 V | met |
+| vout_low (1.05 and 1.32 V) | at least 0.768 V | 0.797 V | 0.783 V | 0.798 V | 0.796 V | met |
+| vout_high (1.05 and 1.32 V) | at most 0.832 V | 0.802 V | 0.802 V | 0.802 V | 0.801 V | met |
+| vout_low_mismatch (3 sigma, 30 samples) | 0.768 to 0.832 V | 0.783 to 0.810 V | -0.338 to 1.67 V | 0.783 to 0.810 V | 0.784 to 0.807 V | pending |
+| vout_high_mismatch (3 sigma, 30 samples) | 0.768 to 0.832 V | 0.794 to 0.810 V | 0.793 to 0.811 V | 0.795 to 0.809 V | 0.793 to 0.807 V | met |
+| undershoot | at most 120 mV | 81.8 mV | 80.0 mV | refused | 38.3 mV | pending |
+| settling | at most 5 us | 1.0 us | 3.1 us | refused | 0.17 us | pending |
+| pm_low_light | at least 45 deg | 48.5 deg | 59.3 deg | 55.8 deg | 59.5 deg | met |
+| pm_low_full | at least 45 deg | 54.5 deg | 60.5 deg | 65.3 deg | 50.4 deg | met |
+| pm_high_light | at least 45 deg | 77.6 deg | 81.1 deg | 78.8 deg | 100.7 deg | met |
+| pm_high_full | at least 45 deg | 70.9 deg | 72.3 deg | 72.4 deg | 73.7 deg | met |
+| ramp_ringing | at most 8 mV | 2.89 mV | 7.11 mV | 3.33 mV | 0.29 mV | met |
+| iq_low | at most 4 uA | 3.79 uA | | | | met |
+| iq_high | at most 80 uA | 42.3 uA | | | | met |
+| range_switch | at most 40 mV | 115 mV | 178 mV | 121 mV | 131 mV | pending |
+| enable_settle | at most 20 us | 19.8 us | 42.5 us | 23.8 us | 12.2 us | pending |
+| enable_overshoot | at most 5 % | 30.8 % | 2.5 % | 7.3 % | 46.7 % | pending |
+| bias_start | at most 10 us | 0 us | 0 us | 0 us | 0 us | met |
+| vout_drawn (core configuration) | 0.768 to 0.832 V | met | met | met | met | met |
 | model_agreement | at most 20 % | | | | | pending, no model yet |
 
 The project's own rows:
 
 | Row | Limit | tt | ss -40 C | ss 85 C | ff 85 C | Status |
 |---|---|---|---|---|---|---|
-| pm_high_150u | at least 45 deg | 63.8 deg | no op | 69.6 deg | refused | pending |
-| pm_high_200u | at least 45 deg | 47.1 deg | no op | 59.9 deg | 88.0 deg | pending |
-| pm_high_1m | at least 45 deg | 49.7 deg | no op | 83.5 deg | 71.7 deg | pending |
-| booster_margin_* | at least 45 deg | 59 to 91 deg | no op | met | met | pending |
-| ramp_sustained_ripple | at most 1 mV | 0.0001 mV | | 0.0002 mV | refused | pending |
-| range_load_undershoot | at most 120 mV | 77.4 mV | refused | 79.1 mV | 29.3 mV | pending |
+| pm_high_150u | at least 45 deg | 88.1 deg | 57.9 deg | 87.0 deg | 97.4 deg | met |
+| pm_high_200u | at least 45 deg | 58.9 deg | 57.8 deg | 73.4 deg | 91.9 deg | met |
+| pm_high_1m | at least 45 deg | 63.5 deg | 81.8 deg | 70.2 deg | 71.2 deg | met |
+| booster_margin_* | at least 45 deg | 93 to 109 deg | 75 to 99 deg | 93 to 112 deg | 79 to 111 deg | met |
+| ramp_sustained_ripple | at most 1 mV | 0.0005 mV | 0.001 mV | 0.0005 mV | 0 mV | met |
+| range_load_undershoot | at most 120 mV | 153 mV | 1155 mV | refused | 42.0 mV | pending |
+| release_overshoot | at most 120 mV | 132.8 mV | 157.8 mV | refused | 69.4 mV | pending |
 
-The rows of signoff/cinreg.toml now run on netlists that `make extracted`
+The core's configuration passed whole: zero DRC errors, an LVS match, the
+project's kit-rule script and the planted layout fault. The planted
+Miller fault of the regulator's configuration is caught by pm_high_full.
+
+The rows of signoff/cinreg.toml run on netlists that `make extracted`
 writes in build/pex. Magic extracts each drawn cell flat, with capacitance
 only and the parallel fingers of every device merged (285 devices in the
 core, against 752 in signoff's own extraction), and the nets carry the
 schematic's names, so that the benches' probes reach them. signoff takes
 each as the cell's `extracted` netlist after matching it with the
-schematic and with Magic's capacitance.
+schematic and with Magic's capacitance. In extracted load-step runs VOUT
+was seen to move faster than 50 pF allows for the supply current drawn,
+which is not yet explained, so the load-step figures above are in doubt
+(pending row extracted_slew).
 
 ## Setting up
 
@@ -116,11 +124,10 @@ make sim     # main benches at typical, with their figures
 make test    # CI: netlists, tcltest cases, signoff run, pending list
 ```
 
-On the eight-core machine, which three other simulation jobs shared at
-the time, the regulator's configuration took 29 minutes in `make test`,
-and the core's configuration (layout checks, extraction and vout_drawn)
-4.6 minutes more when run on its own. It needs magic, netgen
-and KLayout as well, for the layout, its checks and `make png`.
+`.ci/run` (which runs `make test`) took 28 minutes on the eight-core
+machine for the run above, both configurations included. It needs magic,
+netgen and KLayout as well, for the layout, its checks, the extraction
+and `make png`.
 
 ## Ports
 
