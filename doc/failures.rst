@@ -563,7 +563,7 @@ Low-range margins of the drawn core
   (20 um). Before the bias cell's start-up window this slowed the low
   range's start at ss_m40c_1v05 past the regulate window (76 us to the
   band); with the window vout_drawn holds there. The extracted margins
-  then lie between 49.4 deg (tt, pm_low_light) and 105 deg at every corner.
+  then lie between 48.5 deg (tt, pm_low_light) and 101 deg at every corner in the clean run.
 - Symptom: after that, 8 mismatch samples at ss_m40c_1v05 gave no figures
   (the transient operating point failed, time step too small, at the first
   point), and one at ff_85c_1v32 was read as a dead bias. Cause: the
