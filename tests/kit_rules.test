@@ -166,8 +166,13 @@ test missing-file {a missing layout fails} -body {
     list $status [string match {kit_rules: *not a readable layout*} [lindex $lines end]]
 } -result {2 1}
 
-test garbled-file {a file that is not a layout fails} -body {
-    lassign [rules [file join $cases garbled.gds]] status lines
+test garbled-file {a file that is not a layout fails} -setup {
+    set garbled [file join $scratch garbled.gds]
+    set handle [open $garbled w]
+    puts $handle "this is not a layout"
+    close $handle
+} -body {
+    lassign [rules $garbled] status lines
     list $status [string match {kit_rules: *not a readable layout*} [lindex $lines end]]
 } -result {2 1}
 
