@@ -59,7 +59,7 @@ foreach node [lsort -unique $loose] {
         append ties "Rfloat[incr count] $node VSS 1e15\n"
     }
 }
-regsub -line "^\.ends.*\$" $text "$ties&" text
+regsub -line {^\.ends.*$} $text "$ties&" text
 
 set file [open $cell.spice w]
 puts -nonewline $file $text
