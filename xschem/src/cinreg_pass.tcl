@@ -60,10 +60,11 @@ nmos MLEAKD LEAK LEAK VSS VSS 1u 1u 1 "replica diode"
 nmos MLEAKS VOUT LEAK VSS VSS 50u 1u 50 "50 x the replica into VOUT"
 
 # The MPS replica's gate sits on the amplifier's fold-node replica, some
-# 4 kT/q above the top of the saturated swing. The mirror's gain of 30 makes
-# up for that with room: at ff 85 C and 1.32 V the sink takes some 136 uA and
-# holds GATE about 75 mV under the top. It draws about 2.4 uA at typical,
-# most of the low-range quiescent current.
+# 4 kT/q above the top of the saturated swing. The mirror's gain of 27 makes
+# up for that with room: at ff 85 C and 1.32 V, 5 uA, GATE sits at 0.943 V on
+# the drawn core and the bench guard passes it. At a gain of 30 it drew about
+# 2.4 uA at typical, most of the low-range quiescent current, and iq_low read
+# 4.04 uA; at 27 iq_low reads 3.79 uA.
 pmos MLEAKTOP LEAKTOP TOP VIN VIN 10u 0.13u 5 "quarter of MPS, 2 um fingers"
 nmos MLEAKTOPD LEAKTOP LEAKTOP VSS VSS 1u 1u 1 "replica diode"
 nmos MLEAKTOPS VOUT LEAKTOP VSS VSS 27u 1u 27 "27 x the replica into VOUT"
