@@ -595,13 +595,16 @@ as extracted, against 62.3, 58.2 and 64.1 on the schematic.
   corners on the drawn core). The last broke the range handover at
   ss_m40c_1v05 (range_load_undershoot 1154 mV, HI rising at 39.9 us with
   MPL still off), so it was taken out.
-- Open question: in these runs VOUT moved 100 to 170 mV within 60 to 200
-  ns, in step with the GATE and RELEASEB edges, while the supply current
-  stayed under 1.2 mA and the load at 0.1 to 1 mA. That would need 25 to
-  100 mA into 50 pF. The output capacitor's units and inner nodes were
-  checked, and a tighter reltol changed nothing. Until this is explained,
-  the extracted load-step figures are in doubt (pending row
-  extracted_slew).
+- A question that followed, in these runs VOUT moved 100 to 170 mV
+  within 60 to 200 ns while the supply current stayed under 1.2 mA, was
+  read as needing 25 to 100 mA into 50 pF. That arithmetic was wrong by a
+  factor of a thousand: 100 mV in 60 ns on 50 pF takes 83 uA. A rerun of
+  the tt load step on the extracted core (run "slew", the first run of
+  ``loadstep`` with VOUT, GATE, LARGEGATE and the supply current saved)
+  shows VOUT falling 57 mV in the first 29 ns of the edge, while the load
+  has risen by only 0.3 mA and the supply current lags it by 40 to 100 uA.
+  A separate run of the output capacitor alone charged to 1.989 V in
+  100 ns on 1 mA, so it is 50 pF. The extracted load-step figures stand.
 
 Crossings on the drawn core
 ---------------------------

@@ -106,10 +106,7 @@ only and the parallel fingers of every device merged (285 devices in the
 core, against 752 in signoff's own extraction), and the nets carry the
 schematic's names, so that the benches' probes reach them. signoff takes
 each as the cell's `extracted` netlist after matching it with the
-schematic and with Magic's capacitance. In extracted load-step runs VOUT
-was seen to move faster than 50 pF allows for the supply current drawn,
-which is not yet explained, so the load-step figures above are in doubt
-(pending row extracted_slew).
+schematic and with Magic's capacitance.
 
 ## Setting up
 
