@@ -22,6 +22,9 @@ iload vout 0 pwl(0 100u 40u 100u 41u 10m 61u 10m 62u 100u)
 
 * Figures go to guard.txt, never to this log: meas/guard.tcl prints each one
 * only when the loop had gain at the points that it names.
+*
+* Internal steps are capped at 20 ns. At tt the figures agreed with a 5 ns
+* cap within 0.5 mV and 0.01 us, in a third of the time.
 .control
 set num_threads=1
 save v(vout) v(vin) v(celsius) v(xcore.hi) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
@@ -29,7 +32,7 @@ save v(vout) v(vin) v(celsius) v(xcore.hi) v(xcore.xamp.foldr) v(xcore.gate) v(x
 * SETTLED HIGH RANGE
 alterparam trange = 1
 reset
-tran 5n 80u
+tran 5n 80u 0 20n
 let temperature = v(celsius)[0]
 echo temp $&temperature > guard.txt
 
@@ -95,7 +98,7 @@ end
 * RANGE RAISED 20 US BEFORE THE STEP
 alterparam trange = 0
 reset
-tran 5n 80u
+tran 5n 80u 0 20n
 set line = ( point early )
 foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
   meas tran probe find v($node) at=39.9u

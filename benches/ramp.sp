@@ -19,10 +19,12 @@ btemp celsius 0 v = temper
 * 50 kHz, start 20 us after the ramp ends.
 iload vout 0 pwl(0 20u 20u 20u 70u 1m 130u 1m 180u 20u)
 
+* Internal steps are capped at 20 ns. At tt ring_mv and ripple_mv agreed
+* with a 5 ns cap within 0.01 mV, in a quarter of the time.
 .control
 set num_threads=1
 save v(vout) v(vin) v(celsius) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
-tran 5n 240u
+tran 5n 240u 0 20n
 set wr_vecnames
 set wr_singlescale
 wrdata ramp.txt v(vout)

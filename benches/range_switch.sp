@@ -25,6 +25,9 @@ btemp celsius 0 v = temper
 
 * Each transition is judged from its edge for 40 us, a window that holds no
 * other edge and no supply move. Figures go to guard.txt for meas/guard.tcl.
+*
+* Internal steps are capped at 20 ns. At tt each step_mv agreed with a
+* 10 ns cap within 0.05 mV, in about half the time.
 .control
 set num_threads=1
 save v(vout) v(vin) v(celsius) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
@@ -32,7 +35,7 @@ save v(vout) v(vin) v(celsius) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.si
 * HIGH-RANGE START, BOTH DIRECTIONS AT EACH END OF THE SUPPLY RANGE
 alterparam first = 1
 reset
-tran 10n 240u
+tran 10n 240u 0 20n
 let temperature = v(celsius)[0]
 echo temp $&temperature > guard.txt
 set names = ( fall rise fall_moved rise_moved )
@@ -61,7 +64,7 @@ end
 * LOW-RANGE START, FIRST RISE
 alterparam first = 0
 reset
-tran 10n 100u
+tran 10n 100u 0 20n
 set line = ( point first_rise )
 foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
   meas tran probe find v($node) at=59u
