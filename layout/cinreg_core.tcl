@@ -385,9 +385,9 @@ proc group_end {type} {
 }
 
 # Resistor array with a dummy unit at each end, tied to the array's own ring.
-proc resistors {name l columns} {
+proc resistors {name w l columns} {
     global row
-    place $name rhigh $row(x) 0 w 0.5 l $l nx $columns guard 1 bar 0
+    place $name rhigh $row(x) 0 w $w l $l nx $columns guard 1 bar 0
     set top [y $name R1_0]
     set bottom [y $name R2_0]
     for {set column 0} {$column < $columns} {incr column} {
@@ -642,6 +642,127 @@ proc block {name body} {
     puts "wrote $out/$name.gds"
 }
 
+# SCHEMATIC SOURCES
+# The devices of a cell as xschem/src describes them, so that a section can take
+# its nets and sizes from there: dict name -> {kind nets w l ng}, in um. Every
+# size of the core is read there, and a name that the source lacks stops the
+# script.
+proc read_cell {cell} {
+    set reader [interp create]
+    $reader eval {
+        set devices {}
+        proc um {value} {
+            string map {u ""} $value
+        }
+        proc ports {args} {}
+        proc note {text} {}
+        proc nmos {name d g s b w l ng why} {
+            lappend ::devices $name [list nmos [list $d $g $s] [um $w] [um $l] $ng]
+        }
+        proc pmos {name d g s b w l ng why} {
+            lappend ::devices $name [list pmos [list $d $g $s] [um $w] [um $l] $ng]
+        }
+        proc rhigh {name p m w l why} {
+            lappend ::devices $name [list rhigh [list $p $m] [um $w] [um $l] 1]
+        }
+        proc cmim {name top bottom w l why} {
+            lappend ::devices $name [list cmim [list $top $bottom] [um $w] [um $l] 1]
+        }
+    }
+    $reader eval [list source xschem/src/$cell.tcl]
+    set devices [$reader eval {set devices}]
+    interp delete $reader
+    return $devices
+}
+
+# A transistor of the source as it stands there: one device, or single-finger
+# units side by side where its strips are too close for a multi-finger device.
+proc device {devices name} {
+    lassign [dict get $devices $name] kind nets w l ng
+    lassign $nets drain gate source
+    set finger [expr {double($w) / $ng}]
+    if {$ng == 1 || $l >= 0.6} {
+        mos $name $kind $drain $gate $source $finger $l $ng
+    } else {
+        for {set unit 0} {$unit < $ng} {incr unit} {
+            mos ${name}_$unit $kind $drain $gate $source $finger $l
+        }
+    }
+}
+
+# Resistors of the source side by side in one array, with a dummy at each end.
+# Each is drawn in units of at most the given length, an even number of them so
+# that both its ends lie at the bottom, and every unit of the array has one size.
+proc resistor {devices names {longest 180.0}} {
+    set plan {}
+    set column 1
+    foreach name $names {
+        lassign [dict get $devices $name] kind nets w l
+        set units [expr {int(ceil(double($l) / $longest))}]
+        if {$units % 2} {
+            incr units
+        }
+        set size [list $w [expr {round($l / $units * 100) / 100.0}]]
+        if {[info exists unit] && $size ne $unit} {
+            error "$name has units of [join $size { x }] um, unlike the rest of its array"
+        }
+        set unit $size
+        lappend plan $nets $column [expr {$column + $units - 1}]
+        incr column $units
+    }
+    set array [lindex $names 0]R
+    resistors $array {*}$unit [expr {$column + 1}]
+    tap $array 0 VSS
+    foreach {nets first last} $plan {
+        for {set column $first} {$column < $last} {incr column} {
+            strap $array [expr {($column - $first) % 2 ? "R2" : "R1"}] $column [expr {$column + 1}]
+        }
+        tap $array $first [lindex $nets 0]
+        tap $array $last [lindex $nets 1]
+    }
+}
+
+# A MIM capacitor of the source. The kit's generator draws at most 30 um a side,
+# so a larger one is drawn as equal square units in parallel, of the same area.
+proc capacitor {devices name} {
+    lassign [dict get $devices $name] kind nets w l
+    if {$w <= 30.0 && $l <= 30.0} {
+        mim $name {*}$nets $w $l
+        return
+    }
+    set units [expr {int(ceil(double($w) * $l / 900.0))}]
+    set side [snap [expr {sqrt(double($w) * $l / $units)}]]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        mim ${name}_$unit {*}$nets $side $side
+    }
+}
+
+# Units of transistors of the source, each {NAME units}, all of the length l.
+# The units share the device's fingers, so that every finger has the width it
+# has in the source. The model's narrow-width terms make a 2 um finger differ
+# from half of a 4 um one, and the bias and fold levels move with them. A
+# member {NAME units merged} has its fingers merged into units of w/units.
+proc source_mirror {devices type l dummy members {order {}}} {
+    set list {}
+    foreach member $members {
+        lassign $member name units merged
+        lassign [dict get $devices $name] kind nets w length ng
+        if {$kind ne $type || $length != $l} {
+            error "$name is a $kind of length $length, not a $type of length $l"
+        }
+        lassign $nets drain gate source
+        if {$merged eq "merged"} {
+            lappend list [list $name $drain $gate $source $units [snap [expr {double($w) / $units}]]]
+            continue
+        }
+        if {$ng % $units} {
+            error "$name has $ng fingers, which $units units cannot share"
+        }
+        lappend list [list $name $drain $gate $source $units [snap [expr {double($w) / $ng}]] [expr {$ng / $units}]]
+    }
+    mirror $type $dummy $l $list $order
+}
+
 # POWER DEVICES
 # MPL in two halves about MPS, with MSENSE as the two middle fingers of MPS and
 # MCTRL between MPS and the right half, every strip centred on one line. The VIN
@@ -650,10 +771,27 @@ proc block {name body} {
 # reach their strap through Via2 on the strip itself. Gate lines run above the
 # row, the sense and replica drains below it, all out to the left edge.
 
+set pass [read_cell cinreg_pass]
+
+# Generator values {w l nf} of a transistor of the source, its fingers shared
+# by the given number of parts.
+proc finger_values {devices name {parts 1}} {
+    lassign [dict get $devices $name] kind nets w l ng
+    if {$ng % $parts} {
+        error "$name has $ng fingers, which $parts parts cannot share"
+    }
+    list w [expr {double($w) / $ng}] l $l nf [expr {$ng / $parts}]
+}
+
 # The generator's strip pitch, 0.51 um at L = 0.13 um.
-set power(large) {w 10 l 0.13 nf 40}
-set power(small) {w 2 l 0.13 nf 22}
-set power(replica) {w 1.5 l 0.13 nf 1}
+set power(large) [finger_values $pass MPL 2]
+set power(replica) [finger_values $pass MCTRL]
+set power(small) [finger_values $pass MPS]
+if {[finger_values $pass MSENSE] ne [dict replace $power(small) nf 2]
+        || [dict get $power(replica) nf] != 1} {
+    error "the power section draws MSENSE as two fingers of MPS and MCTRL as one finger"
+}
+dict incr power(small) nf 2
 set power(reach) 4.6          ;# strap half height over the strips, from the centre line
 set power(options) {conn_gates 1 viagate 0 botc 0}
 
@@ -839,8 +977,18 @@ proc power_section {x y} {
 
 # DIVIDER
 # Columns from left: dummy, R2, R1, R3, R4, dummy, so R1 sits between its lower units.
+set divider [read_cell cinreg_divider]
+
 block cinreg_divider {
-    place RDIV rhigh 0 0 w 0.5 l 246 nx 6 guard 1 bar 0
+    # one array, so every resistor has the size of R1
+    lassign [dict get $divider R1] kind nets width length
+    foreach name {R2 R3 R4 RD1 RD2} {
+        lassign [dict get $divider $name] kind nets unit_width unit_length
+        if {$unit_width != $width || $unit_length != $length} {
+            error "$name differs in size from R1, and the divider array has one size"
+        }
+    }
+    place RDIV rhigh 0 0 w $width l $length nx 6 guard 1 bar 0
     set top [y RDIV R1_0]
     set bottom [y RDIV R2_0]
     for {set column 0} {$column < 6} {incr column} {
@@ -870,7 +1018,9 @@ block cinreg_divider {
     # feed-forward capacitor below the ring
     set cap_left [expr {$column_x(2) + 4}]
     set cap_top [expr {[y RDIV B] - 4}]
-    place CFF cap_cmim $cap_left [expr {$cap_top - 21.2}] w 20 l 20
+    lassign [dict get $divider CFF] kind nets width length
+    # the cell reaches 0.6 um past the plates
+    place CFF cap_cmim $cap_left [expr {$cap_top - $length - 1.2}] w $width l $length
     lassign [pin CFF C1] plate_x plate_y
 
     # VSNS up out of R1, over the array on Metal4 and onto the top plate
@@ -896,19 +1046,22 @@ block cinreg_divider {
 # BIAS
 # Logic and the weak detector nodes sit together between the NMOS mirror and the
 # PMOS mirrors, to keep the wiring on the 20 nA nodes short.
+set bias [read_cell cinreg_bias]
+
 block cinreg_bias {
     # One centroid: R1 and R3 at the centre, MDIODE and MGM beside them and MREPGM
     # outside, so that no drop of the switched replica crosses the rtop track.
-    set core {
-        {MDIODE nbias nbias VSS 3}
-        {MGM coredrain nbias rtop 24}
-        {MREPGM repdrain nbias reptop 48}
-    }
+    set core {{MDIODE 3} {MGM 24} {MREPGM 48}}
     group_start
-    mirror nmos 1 2 $core [concat [lrepeat 24 MREPGM] [lrepeat 12 MGM] MDIODE]
+    source_mirror $bias nmos 2 1 $core [concat [lrepeat 24 MREPGM] [lrepeat 12 MGM] MDIODE]
 
-    # R1 in two units about R3 (half of R1), dummies at the ends
-    resistors RCORE 182.5 5
+    # R1 in two units about R3, dummies at the ends
+    lassign [dict get $bias R1] kind nets width length
+    lassign [dict get $bias R3] kind nets unit_width unit_length
+    if {$unit_width != $width || $length != 2 * $unit_length} {
+        error "RCORE draws R1 as two units of R3, and the source no longer fits"
+    }
+    resistors RCORE $width $unit_length 5
     strap RCORE R1 0 1
     strap RCORE R1 2 3
     strap RCORE R2 3 4
@@ -916,103 +1069,43 @@ block cinreg_bias {
     tap RCORE 1 reptop
     tap RCORE 2 rtop
 
-    mirror nmos 1 2 $core [concat MDIODE MDIODE [lrepeat 12 MGM] [lrepeat 24 MREPGM]]
-    mos MHIGHLOAD nmos highfeed nbias VSS 1 2
-    mos MHIGHOFF nmos high ramp highfeed 0.15 0.13
-    mos MHIGHCLEAR nmos high enb VSS 0.15 0.13
-    mos MLOWIN nmos low ramp VSS 1 0.13
-    mos MCDOWN1 nmos delayedb low cellbottom 0.3 0.13
-    mos MCDOWN2 nmos cellbottom high VSS 0.3 0.13
-    mos MCINVN nmos delayed delayedb VSS 0.15 0.13
-    mos MCKEEPN nmos delayedb delayed VSS 0.15 6
-    mos MHIBDELAYN nmos HIB delayed hibstack1 0.6 0.13
-    mos MHIBHIGHN nmos hibstack1 high hibstack2 0.6 0.13
-    mos MHIBKICKN nmos hibstack2 kick hibstack3 0.6 0.13
-    mos MHIBENN nmos hibstack3 enable hibstack4 0.6 0.13
-    mos MHIBREADYN nmos hibstack4 ready VSS 0.6 0.13
-    mos MHIN nmos HI HIB VSS 0.3 0.13
-    mos MKICKRESET nmos kick enb VSS 0.15 0.13
-    mos MREPON nmos phigh high repdrain 0.6 0.13
-    mos MREPSTART nmos phigh starting repdrain 0.6 0.13
-    mos MREPHOLD nmos phigh HI repdrain 0.6 0.13
-    mos MREADYLOAD nmos ready nbias VSS 1 2 2
-    mos MSTARTIN nmos starting timer VSS 1 0.13
-    mos MSTARTCLEAR nmos starting enb VSS 0.15 0.13
-    mos MSTARTRESET nmos timer enb VSS 0.15 0.13
-    mos MCOREON nmos pbias enable coredrain 0.3 0.13
-    mos MCOREOFFN nmos nbias enb VSS 0.3 0.13
-    mos MENINVN nmos enb EN VSS 0.15 0.13
-    mos MENBUFN nmos enable enb VSS 0.15 0.13
-    mos MREQRANGEN nmos requestb RANGE requeststack 0.3 0.5
-    mos MREQENN nmos requeststack enable VSS 0.3 0.5
+    source_mirror $bias nmos 2 1 $core [concat MDIODE MDIODE [lrepeat 12 MGM] [lrepeat 24 MREPGM]]
+    foreach name {
+        MHIGHLOAD MHIGHOFF MHIGHCLEAR MLOWIN MCDOWN1 MCDOWN2 MCINVN MCKEEPN
+        MHIBDELAYN MHIBHIGHN MHIBKICKN MHIBENN MHIBREADYN MHIN MKICKRESET
+        MREPON MREPSTART MREPHOLD MREADYLOAD MSTARTIN MSTARTCLEAR MSTARTRESET
+        MCOREON MCOREOFFN MENINVN MENBUFN MREQRANGEN MREQENN
+    } {
+        device $bias $name
+    }
     group_end nmos
 
     junction
-    mim C1 kick VSS 4 4
+    capacitor $bias C1
 
     group_start
-    mos MREQEN pmos requestb enable VIN 0.3 0.5
-    mos MREQRANGE pmos requestb RANGE VIN 0.3 0.5
-    mos MENBUF pmos enable enb VIN 0.3 0.5
-    mos MENINV pmos enb EN VIN 0.3 0.5
-    mos MCOREOFFP pmos pbias enable VIN 0.3 0.5
-    mos MKICKON pmos kickfeed enb VIN 0.3 0.5
-    mos MKICK pmos nbias kick kickfeed 0.15 4
-    mos MHI pmos HI HIB VIN 0.6 0.13
-    mos MHIBEN pmos HIB enable VIN 0.3 0.13
-    mos MHIBKICK pmos HIB kick VIN 0.3 0.13
-    mos MHIBHIGH pmos HIB high VIN 0.3 0.13
-    mos MHIBDELAY pmos HIB delayed VIN 0.3 0.13
-    mos MHIBREADY pmos HIB ready VIN 0.3 0.13
-    mos MREADYSENSE pmos ready phighslow VIN 0.5 2 5
-    mos MSTARTSRC pmos timer pbias VIN 0.5 2
-    mos MSTARTLOAD pmos starting pbias VIN 0.5 2
-    mos MCKEEP pmos delayedb delayed VIN 0.15 6
-    mos MCINV pmos delayed delayedb VIN 0.3 0.13
-    mos MCUP2 pmos delayedb high celltop 0.6 0.13
-    mos MCUP1 pmos celltop low VIN 0.6 0.13
-    mos MLOWOFF pmos low ramp lowfeed 0.3 0.5
-    mos MLOWLOAD pmos lowfeed pbias VIN 0.5 2
-    mos MHIGHIN pmos high ramp VIN 1 0.5
-    mos MRAMPHOLD pmos ramp kick VIN 0.3 0.5
-    mos MRAMPOFF pmos ramp enable VIN 0.3 0.5
-    mos MGATEOFF pmos phigh enable VIN 0.3 0.13
-    mos MRELEASEON pmos phigh high releasefeed 0.3 0.13
-    mos MRELEASE pmos releasefeed pbias VIN 0.5 2
-
-    # MREPLICA together at the centre keeps the slow phigh node short
-    mirror pmos 0.5 2 {
-        {MPDIODE pbias pbias VIN 3}
-        {MMIRROR nbias pbias VIN 3}
-        {MKICKSENSE kick pbias VIN 2}
-        {MAMP IAMP pbias VIN 5}
+    foreach name {
+        MREQEN MREQRANGE MENBUF MENINV MCOREOFFP MKICKON MKICK MHI MHIBEN
+        MHIBKICK MHIBHIGH MHIBDELAY MHIBREADY MREADYSENSE MSTARTSRC MSTARTLOAD
+        MCKEEP MCINV MCUP2 MCUP1 MLOWOFF MLOWLOAD MHIGHIN MRAMPHOLD MRAMPOFF
+        MGATEOFF MRELEASEON MRELEASE
+    } {
+        device $bias $name
     }
+    source_mirror $bias pmos 2 0.5 {{MPDIODE 3} {MMIRROR 3} {MKICKSENSE 2} {MAMP 5}}
+    # MREPLICA together at the centre keeps the slow phigh node short
     set outputs [spread {{MAMPHIGH 45} {MPASS 25}}]
-    mirror pmos 0.5 2 {
-        {MREPLICA phigh phigh VIN 6}
-        {MAMPHIGH IAMP phighslow VIN 45}
-        {MPASS IPASS phighslow VIN 25}
-    } [concat [lrange $outputs 0 34] [lrepeat 6 MREPLICA] [lrange $outputs 35 end]]
+    set half [expr {[llength $outputs] / 2}]
+    source_mirror $bias pmos 2 0.5 {{MREPLICA 6} {MAMPHIGH 45} {MPASS 25}} \
+        [concat [lrange $outputs 0 $half-1] [lrepeat 6 MREPLICA] [lrange $outputs $half end]]
     group_end pmos
     junction
 
-    # R2 and RHIGHGATE in four units each
-    resistors RSLOW 180 10
-    foreach {from to} {1 2 3 4 5 6 7 8} {
-        strap RSLOW R1 $from $to
+    # R2 and RHIGHGATE side by side
+    resistor $bias {R2 RHIGHGATE}
+    foreach name {CHIGHGATE C2A C2B CSTART} {
+        capacitor $bias $name
     }
-    strap RSLOW R2 2 3
-    strap RSLOW R2 6 7
-    tap RSLOW 0 VSS
-    tap RSLOW 1 requestb
-    tap RSLOW 4 ramp
-    tap RSLOW 5 phigh
-    tap RSLOW 8 phighslow
-
-    mim CHIGHGATE VIN phighslow 18 18
-    mim C2A VIN ramp 22.35 22.35
-    mim C2B VIN ramp 22.35 22.35
-    mim CSTART timer VSS 15 15
 
     # the core's nodes nearest the row, the outputs between the rails, and every
     # node that moves with RANGE or EN beyond them
@@ -1083,80 +1176,38 @@ proc power_in_row {} {
 block cinreg_pass {
     group_start
     # IPASS mirror: MTHRESH about the diode and the two single references
-    mirror nmos 1 2 {
-        {MIPASS IPASS IPASS VSS 1}
-        {MTHRESH EXCESS IPASS VSS 24}
-        {MSBIAS SENSECAS IPASS VSS 1}
-        {MSTARVEREF STARVED IPASS VSS 1}
-    } [concat [lrepeat 12 MTHRESH] MSBIAS MIPASS MSTARVEREF [lrepeat 12 MTHRESH]]
+    source_mirror $pass nmos 2 1 {{MIPASS 1} {MTHRESH 24} {MSBIAS 1} {MSTARVEREF 1}} \
+        [concat [lrepeat 12 MTHRESH] MSBIAS MIPASS MSTARVEREF [lrepeat 12 MTHRESH]]
     # excess mirror, common centroid, with its off copy MLEAKX on both sides
-    mirror nmos 4 0.3 {
-        {MEXCESS EXCESS EXCESS VSS 2}
-        {MEXOUT CONTROL EXCESS VSS 2}
-        {MLEAKX LEAKX VSS VSS 8}
-    } [concat [lrepeat 4 MLEAKX] MEXCESS MEXOUT MEXOUT MEXCESS [lrepeat 4 MLEAKX]]
-    mos MRELEASEN nmos RELEASE STARVED VSS 0.3 0.5
-    mos MRELEASEBN nmos RELEASEB RELEASE VSS 0.6 0.13
+    source_mirror $pass nmos 0.3 4 {{MEXCESS 2} {MEXOUT 2} {MLEAKX 8}} \
+        [concat [lrepeat 4 MLEAKX] MEXCESS MEXOUT MEXOUT MEXCESS [lrepeat 4 MLEAKX]]
+    foreach name {MRELEASEN MRELEASEBN} {
+        device $pass $name
+    }
     # sinks into VOUT
-    mos MLEAKD nmos LEAK LEAK VSS 1 1
-    mos MLEAKS nmos VOUT LEAK VSS 1 1 50
-    mos MLEAKTOPD nmos LEAKTOP LEAKTOP VSS 1 1
-    mos MLEAKTOPS nmos VOUT LEAKTOP VSS 1 1 27
-    mos MBLEED nmos VOUT BLEEDGATE VSS 1 2 40
+    foreach name {MLEAKD MLEAKS MLEAKTOPD MLEAKTOPS MBLEED} {
+        device $pass $name
+    }
     group_end nmos
     junction
 
-    # RSLOW in two units, RHISLOW in eight, RBLEED in four, each with its dummies
-    resistors RSLOWR 55 4
-    strap RSLOWR R1 1 2
-    tap RSLOWR 0 VSS
-    tap RSLOWR 1 CONTROL
-    tap RSLOWR 2 LARGEGATE
-    resistors RHISLOWR 90 10
-    foreach {from to} {1 2 3 4 5 6 7 8} {
-        strap RHISLOWR R1 $from $to
+    # slow lines and the bleeder's resistor, each in an array of its own
+    resistor $pass RSLOW
+    resistor $pass RHISLOW 90.0
+    resistor $pass RBLEED 75.0
+    foreach name {CHISLOW CBLEED CFWD} {
+        capacitor $pass $name
     }
-    foreach {from to} {2 3 4 5 6 7} {
-        strap RHISLOWR R2 $from $to
-    }
-    tap RHISLOWR 0 VSS
-    tap RHISLOWR 1 HI
-    tap RHISLOWR 8 HISLOW
-    resistors RBLEEDR 75 6
-    foreach {from to} {1 2 3 4} {
-        strap RBLEEDR R1 $from $to
-    }
-    strap RBLEEDR R2 2 3
-    tap RBLEEDR 0 VSS
-    tap RBLEEDR 1 IPASS
-    tap RBLEEDR 4 BLEEDGATE
-    mim CHISLOW HISLOW VSS 18 18
-    mim CBLEED BLEEDGATE VSS 30 30
-    mim CFWD LARGEGATE VOUT 16 16
     junction
 
     group_start
-    for {set unit 0} {$unit < 5} {incr unit} {
-        mos MLEAKTOP_$unit pmos LEAKTOP TOP VIN 2 0.13
+    foreach name {
+        MLEAKTOP MLEAK MGOFF MSTARVE MSTARVEOFF MRELEASEP MRELEASEBP MOFFX MOFFL
+        MLOFF MSOFF MSREF MSCAS MCCAS
+    } {
+        device $pass $name
     }
-    mos MLEAK pmos LEAK VIN VIN 10 0.13
-    mos MGOFF pmos GATE EN VIN 1 0.13
-    mos MSTARVE pmos STARVED GATE VIN 2 0.13
-    mos MSTARVEOFF pmos STARVED HISLOW VIN 0.3 0.13
-    mos MRELEASEP pmos RELEASE STARVED VIN 1 0.13
-    mos MRELEASEBP pmos RELEASEB RELEASE VIN 0.6 0.13
-    mos MOFFX pmos CONTROL RELEASEB VIN 0.3 1
-    mos MOFFL pmos LARGEGATE RELEASEB VIN 0.3 1
-    mos MLOFF pmos LARGEGATE HISLOW VIN 2 0.13
-    mos MSOFF pmos SENSECAS HISLOW VIN 1 0.13
-    mos MSREF pmos SENSECAS SENSECAS VSNS 0.5 0.13
-    mos MSCAS pmos EXCESS SENSECAS SENSE 4 0.13
-    mos MCCAS_0 pmos CONTROL SENSECAS CTRLDRAIN 4 0.13
-    mos MCCAS_1 pmos CONTROL SENSECAS CTRLDRAIN 4 0.13
-    mirror pmos 4 0.5 {
-        {MLEAKXDIODE LEAKX LEAKX VIN 1}
-        {MLEAKXOUT CONTROL LEAKX VIN 1}
-    }
+    source_mirror $pass pmos 0.5 4 {{MLEAKXDIODE 1} {MLEAKXOUT 1}}
     group_end pmos
     junction
     power_in_row
@@ -1164,112 +1215,6 @@ block cinreg_pass {
     tracks {VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP} \
         {{IPASS EXCESS} - SENSECAS - CONTROL - {SENSE CTRLDRAIN} VSS LARGEGATE VIN GATE -
             VSNS - VOUT - TOP - {LEAK LEAKTOP LEAKX BLEEDGATE} - *} 0 {GATE upper LARGEGATE upper VOUT lower TOP upper}
-}
-
-# SCHEMATIC SOURCES
-# The devices of a cell as xschem/src describes them, so that a section can take
-# its nets and sizes from there: dict name -> {kind nets w l ng}, in um.
-proc read_cell {cell} {
-    set reader [interp create]
-    $reader eval {
-        set devices {}
-        proc um {value} {
-            string map {u ""} $value
-        }
-        proc ports {args} {}
-        proc note {text} {}
-        proc nmos {name d g s b w l ng why} {
-            lappend ::devices $name [list nmos [list $d $g $s] [um $w] [um $l] $ng]
-        }
-        proc pmos {name d g s b w l ng why} {
-            lappend ::devices $name [list pmos [list $d $g $s] [um $w] [um $l] $ng]
-        }
-        proc rhigh {name p m w l why} {
-            lappend ::devices $name [list rhigh [list $p $m] [um $w] [um $l] 1]
-        }
-        proc cmim {name top bottom w l why} {
-            lappend ::devices $name [list cmim [list $top $bottom] [um $w] [um $l] 1]
-        }
-    }
-    $reader eval [list source xschem/src/$cell.tcl]
-    set devices [$reader eval {set devices}]
-    interp delete $reader
-    return $devices
-}
-
-# A transistor of the source as it stands there: one device, or single-finger
-# units side by side where its strips are too close for a multi-finger device.
-proc device {devices name} {
-    lassign [dict get $devices $name] kind nets w l ng
-    lassign $nets drain gate source
-    set finger [expr {double($w) / $ng}]
-    if {$ng == 1 || $l >= 0.6} {
-        mos $name $kind $drain $gate $source $finger $l $ng
-    } else {
-        for {set unit 0} {$unit < $ng} {incr unit} {
-            mos ${name}_$unit $kind $drain $gate $source $finger $l
-        }
-    }
-}
-
-# A resistor of the source in an array of its own: units of at most the given
-# length, an even number so that both ends lie at the bottom, and a dummy at each end.
-proc resistor {devices name {longest 180.0}} {
-    lassign [dict get $devices $name] kind nets w l
-    lassign $nets first second
-    set units [expr {int(ceil(double($l) / $longest))}]
-    if {$units % 2} {
-        incr units
-    }
-    set array ${name}R
-    resistors $array [expr {round($l / $units * 100) / 100.0}] [expr {$units + 2}]
-    for {set column 1} {$column < $units} {incr column} {
-        strap $array [expr {$column % 2 ? "R1" : "R2"}] $column [expr {$column + 1}]
-    }
-    tap $array 0 VSS
-    tap $array 1 $first
-    tap $array $units $second
-}
-
-# A MIM capacitor of the source. The kit's generator draws at most 30 um a side,
-# so a larger one is drawn as equal square units in parallel, of the same area.
-proc capacitor {devices name} {
-    lassign [dict get $devices $name] kind nets w l
-    if {$w <= 30.0 && $l <= 30.0} {
-        mim $name {*}$nets $w $l
-        return
-    }
-    set units [expr {int(ceil(double($w) * $l / 900.0))}]
-    set side [snap [expr {sqrt(double($w) * $l / $units)}]]
-    for {set unit 0} {$unit < $units} {incr unit} {
-        mim ${name}_$unit {*}$nets $side $side
-    }
-}
-
-# Units of transistors of the source, each {NAME units}, all of the length l.
-# The units share the device's fingers, so that every finger has the width it
-# has in the source. The model's narrow-width terms make a 2 um finger differ
-# from half of a 4 um one, and the bias and fold levels move with them. A
-# member {NAME units merged} has its fingers merged into units of w/units.
-proc source_mirror {devices type l dummy members {order {}}} {
-    set list {}
-    foreach member $members {
-        lassign $member name units merged
-        lassign [dict get $devices $name] kind nets w length ng
-        if {$kind ne $type || $length != $l} {
-            error "$name is a $kind of length $length, not a $type of length $l"
-        }
-        lassign $nets drain gate source
-        if {$merged eq "merged"} {
-            lappend list [list $name $drain $gate $source $units [snap [expr {double($w) / $units}]]]
-            continue
-        }
-        if {$ng % $units} {
-            error "$name has $ng fingers, which $units units cannot share"
-        }
-        lappend list [list $name $drain $gate $source $units [snap [expr {double($w) / $ng}]] [expr {$ng / $units}]]
-    }
-    mirror $type $dummy $l $list $order
 }
 
 # AMPLIFIER
