@@ -36,6 +36,7 @@ build/cinreg_core.spice: $(NETLISTS) spice/cinreg_core.spice
 # LAYOUT
 # Magic writes one GDS per block and the core in build/gds, and the core again as
 # build/cinreg_core.gds. Magic leaves two rhigh layers out, which the KLayout step adds.
+# Magic exits 0 after an error in the script, so its log is searched for one.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -44,8 +45,9 @@ layout: build/cinreg_core.gds
 build/cinreg_core.gds: layout/cinreg_core.tcl layout/rhigh_marks.py $(wildcard xschem/src/*.tcl)
 	@mkdir -p build/gds
 	rm -f build/gds/*.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cinreg_core.tcl > build/gds/magic.log 2>&1 \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cinreg_core.tcl < /dev/null > build/gds/magic.log 2>&1 \
 	    || { tail -n 20 build/gds/magic.log; exit 1; }
+	@! grep '^Error parsing' build/gds/magic.log
 	$(PYTHON_EXE) layout/rhigh_marks.py build/gds/*.gds
 	cp build/gds/cinreg_core.gds $@
 
