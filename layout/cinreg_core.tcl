@@ -702,7 +702,7 @@ proc resistor {devices names {longest 180.0}} {
         if {$units % 2} {
             incr units
         }
-        set size [list $w [expr {round($l / $units * 100) / 100.0}]]
+        set size [list $w [expr {round(double($l) / $units * 100) / 100.0}]]
         if {[info exists unit] && $size ne $unit} {
             error "$name has units of [join $size { x }] um, unlike the rest of its array"
         }
