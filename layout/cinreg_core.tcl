@@ -690,6 +690,16 @@ proc device {devices name} {
     }
 }
 
+# Generator values {w l nf} of a transistor of the source, its fingers shared
+# by the given number of parts.
+proc finger_values {devices name {parts 1}} {
+    lassign [dict get $devices $name] kind nets w l ng
+    if {$ng % $parts} {
+        error "$name has $ng fingers, which $parts parts cannot share"
+    }
+    list w [expr {double($w) / $ng}] l $l nf [expr {$ng / $parts}]
+}
+
 # Resistors of the source side by side in one array, with a dummy at each end.
 # Each is drawn in units of at most the given length, an even number of them so
 # that both its ends lie at the bottom, and every unit of the array has one size.
@@ -772,16 +782,6 @@ proc source_mirror {devices type l dummy members {order {}}} {
 # row, the sense and replica drains below it, all out to the left edge.
 
 set pass [read_cell cinreg_pass]
-
-# Generator values {w l nf} of a transistor of the source, its fingers shared
-# by the given number of parts.
-proc finger_values {devices name {parts 1}} {
-    lassign [dict get $devices $name] kind nets w l ng
-    if {$ng % $parts} {
-        error "$name has $ng fingers, which $parts parts cannot share"
-    }
-    list w [expr {double($w) / $ng}] l $l nf [expr {$ng / $parts}]
-}
 
 # The generator's strip pitch, 0.51 um at L = 0.13 um.
 set power(large) [finger_values $pass MPL 2]
