@@ -52,7 +52,7 @@ nmos M10H SINKR SINKLH VSS VSS 36u 20u 9 "matches M9H"
 # swing lower at full load on a slow cold corner.
 pmos MCASFEED VCASN BIASP VIN VIN 2.5u 10u 1 "IBIAS/4"
 pmos MCASFEEDH VCASN BIASPH VIN VIN 22.5u 10u 9 "high-range section"
-nmos MCASN VCASN VCASN CASBASE VSS 4u 1u 1 "replica of M8"
+nmos MCASN VCASN VCASN CASBASE VSS 3u 1u 1 "4/3 of the density of M8, lifts SINKR at ff 85 C"
 nmos MCASBASE CASBASE CASBASE VSS VSS 2u 20u 1 "M9 at a lower density"
 nmos MCASBASEH CASBASE CASBASEH VSS VSS 18u 20u 9 "high-range section"
 
