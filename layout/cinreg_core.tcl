@@ -1113,25 +1113,6 @@ block cinreg_bias {
         {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IPASS} VSS *} 1
 }
 
-# POWER DEVICES ON THEIR OWN
-# The pass stage draws the same section. Drawn alone, it is checked against a
-# netlist of the four devices.
-block cinreg_power {
-    set ports [power_section 0 0]
-    foreach net {VIN VOUT} {
-        lassign [dict get $ports $net] edge low high
-        box values ${edge}um ${low}um [expr {$edge + 1.0}]um ${high}um
-        label $net c metal4
-        select area label
-        port make
-        select clear
-    }
-    foreach net {LARGEGATE GATE CONTROL SENSE CTRLDRAIN} {
-        lassign [dict get $ports $net] edge level
-        port_label $net metal3 [expr {$edge + 0.25}] $level 0.5
-    }
-}
-
 # The power section as the last member of a row, its centre line on the row's
 # strip line. Its gate and sense lines run on out to the left, each a little
 # further than the line outside it, and turn onto their tracks there. The VOUT
