@@ -538,10 +538,34 @@ Operating points of a regulator that is off
   but it raised pm_low_full at ss_m40c_1v05 from 53.8 to 84.4 deg, which
   would ease the row, so it was not kept; (4) a power-up alone (no gmin
   stepping) had not settled the low range after 150 us.
-- Fix: the nodeset on VOUT and VSNS, and a transient operating point that
-  ramps the supplies over 20 us and runs for 300 us. Every point of
-  ``stability`` at ss_m40c_1v05 then has a running loop, with the ideal
-  load kept.
+- Fix: the nodeset on VOUT and VSNS, and a transient operating point of
+  300 us. Its ramp was later found to swing the loads (next entry).
+
+Transient operating points caught mid-swing
+-------------------------------------------
+
+- Symptom: in the ``accuracy`` mismatch runs at ss_m40c_1v05 and 1.05 V
+  (extracted), 7 of 30 samples read 0.755 to -0.373 V at 300 uA in the low
+  range, and others read 1 to 7 mV low at single points (mean less 3 sigma
+  -0.13 to -0.34 V). ``stability`` at the same corner found VOUT at
+  0.7877 V at 300 uA in the low range, 10 mV under the DC solution.
+- Cause: every bad point had fallen back on ngspice's transient operating
+  point, set to ``optran 1 1 1 300n 300u 20u``. Small test decks showed
+  that ngspice 45 steps the voltage sources at once and scales the current
+  sources by 0.5 (1 - cos(pi t / 20 us)), which is not held after the ramp,
+  so the ideal load swung between zero and full every 40 us for the whole
+  300 us. The state at 300 us was returned as the operating point. No
+  circuit state was stuck: power-up transients of the failing samples, from
+  0 V and from the false state, all regulate within 20 to 100 us and agree
+  with the fixed bench to 0.1 mV.
+- Fix: ``accuracy`` sweeps each range's load up from zero in one DC sweep
+  (a B-source load in steps of 1/16 between the points), so that each point
+  starts from the one before it, and the bench runs 2.5 times faster. Every
+  sample regulates, and vout_low_mismatch reads 0.7758 V at ss_m40c_1v05.
+  The transient operating point now ramps over its whole 300 us, so the
+  loads rise from zero and arrive with no slope; ``stability`` at
+  ss_m40c_1v05 then finds 0.7983 V at that point (pm_low_full 62.4 deg,
+  was 61.1 at the false state).
 
 Low-range margins of the drawn core
 -----------------------------------
@@ -614,6 +638,28 @@ Crossings on the drawn core
   121 mV, under 4 kT/q), and pm_low_light at 37.4 deg at ff -40 C, 1.32 V
   with bcs passives.
 - Cause: at ff 85 C the sink cascode's bias replica leaves M10 too little
-  drain voltage. The cold fast corner's light-load margin was not yet
-  analysed.
-- Fix: open (pending row crossings).
+  drain voltage. At ff -40 C and 5 uA in the low range the output pole
+  lies near 20 to 40 kHz and the loop phase dips to -149 deg between
+  100 and 200 kHz before the compensation zero lifts it again; the loop
+  crosses at 302 kHz, inside the dip (tt crosses at about 270 kHz with
+  48.4 deg).
+- Fix: MCASN narrowed from 4 to 3 um, so it runs at 4/3 of the density of
+  M8 and SINKR rises by about 8 to 11 mV. At ff 85 C, 1.05 V, wcs every
+  margin is then measured (59.2 to 95.5 deg), and at ss_m40c_1v05 GATE
+  keeps 34 mV inside the swing at 10 mA. The cold fast light-load margin
+  is open (pending row crossings): moving the crossing out of the dip
+  trades against pm_low_full, which CGATE holds.
+
+Layout script sizes
+-------------------
+
+- Symptom: RGATE, RSLOWHI and RSLOWHIB were extracted as 12 units of
+  116 um, 1392 um against 1400 um in the source. LVS did not see it,
+  because it does not compare resistor bodies.
+- Cause: the unit length was divided in integer arithmetic when the source
+  length was a whole number.
+- Fix: floating-point division (12 units of 116.67 um). The bias and pass
+  blocks also read every size from the sources now, as the amplifier did,
+  and a device missing from a source stops the script (tcltest cases in
+  ``tests/layout_source.test``). Magic exits 0 after a script error, so the
+  layout rule reads its log and fails on it.
