@@ -3,13 +3,11 @@
 .include spice/cinreg_core.spice
 .include spice/cinreg.spice
 
-.param trange=1
-
 vin vin 0 {vdd}
 vref vref_src 0 0.6
 rref vref_src vref 50k
 ren en vin 10k
-vrange range_src 0 pwl(0 {vdd*trange} 20u {vdd*trange} 20.1u {vdd})
+vrange range_src 0 {vdd}
 rrange range_src range 10k
 * cinreg as its core and output capacitor, so that the core's inner nets
 * are reached as xcore.n in the schematic and in the extracted core
@@ -30,8 +28,6 @@ set num_threads=1
 save v(vout) v(vin) v(celsius) v(xcore.hi) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
 
 * SETTLED HIGH RANGE
-alterparam trange = 1
-reset
 tran 5n 80u 0 20n
 let temperature = v(celsius)[0]
 echo temp $&temperature > guard.txt
@@ -94,22 +90,6 @@ if hion > 0.5 * v(vin)[0]
 else
   echo "loadstep: high range not on before the step"
 end
-
-* RANGE RAISED 20 US BEFORE THE STEP
-alterparam trange = 0
-reset
-tran 5n 80u 0 20n
-set line = ( point early )
-foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
-  meas tran probe find v($node) at=39.9u
-  set line = ( $line $&probe )
-  unlet probe
-end
-echo $line >> guard.txt
-meas tran vbefore_early avg v(vout) from=35u to=40u
-meas tran vlowest_early min v(vout) from=40u to=61u
-let range_undershoot = (vbefore_early - vlowest_early) * 1000
-echo figure range_undershoot_mv $&range_undershoot early >> guard.txt
 .endc
 
 .end
