@@ -663,3 +663,16 @@ Layout script sizes
   and a device missing from a source stops the script (tcltest cases in
   ``tests/layout_source.test``). Magic exits 0 after a script error, so the
   layout rule reads its log and fails on it.
+
+Load-step figures voided by the early step
+------------------------------------------
+
+- Symptom: at ss_85c_1v05 ``loadstep`` gave no figure at all, and the
+  rows undershoot, settling and release_overshoot failed with
+  range_load_undershoot.
+- Cause: the deck ran the settled step and the step 20 us after RANGE
+  rises, and the guard exits non-zero when any figure of a run is refused.
+  VOUT sat at 0.7643 V before the early step, so that refusal voided the
+  settled step's figures, which had passed the guard (98.9 mV, 1.34 us).
+- Fix: the early step has a deck of its own, ``range_load``. Its row still
+  fails on the refusal.
