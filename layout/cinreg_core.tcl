@@ -936,6 +936,8 @@ block cinreg_bias {
     mos MREPSTART nmos phigh starting repdrain 0.6 0.13
     mos MREPHOLD nmos phigh HI repdrain 0.6 0.13
     mos MREADYLOAD nmos ready nbias VSS 1 2 2
+    mos MAMPSTART nmos IAMP starting ampfeed 1 0.13
+    mos MAMPHI nmos IAMPH HI ampfeed 1 0.13
     mos MSTARTIN nmos starting timer VSS 1 0.13
     mos MSTARTCLEAR nmos starting enb VSS 0.15 0.13
     mos MSTARTRESET nmos timer enb VSS 0.15 0.13
@@ -990,34 +992,33 @@ block cinreg_bias {
     set outputs [spread {{MAMPHIGH 45} {MPASS 25}}]
     mirror pmos 0.5 2 {
         {MREPLICA phigh phigh VIN 6}
-        {MAMPHIGH IAMP phighslow VIN 45}
+        {MAMPHIGH ampfeed phighslow VIN 45}
         {MPASS IPASS phighslow VIN 25}
     } [concat [lrange $outputs 0 34] [lrepeat 6 MREPLICA] [lrange $outputs 35 end]]
     group_end pmos
     junction
 
-    # R2 and RHIGHGATE in four units each
-    resistors RSLOW 180 10
-    foreach {from to} {1 2 3 4 5 6 7 8} {
+    # R2 in four units, RHIGHGATE in two
+    resistors RSLOW 180 8
+    foreach {from to} {1 2 3 4 5 6} {
         strap RSLOW R1 $from $to
     }
     strap RSLOW R2 2 3
-    strap RSLOW R2 6 7
     tap RSLOW 0 VSS
     tap RSLOW 1 requestb
     tap RSLOW 4 ramp
     tap RSLOW 5 phigh
-    tap RSLOW 8 phighslow
+    tap RSLOW 6 phighslow
 
     mim CHIGHGATE VIN phighslow 18 18
-    mim C2A VIN ramp 22.35 22.35
-    mim C2B VIN ramp 22.35 22.35
+    mim C2A VIN ramp 15.8 15.8
+    mim C2B VIN ramp 15.8 15.8
     mim CSTART timer VSS 15 15
 
     # the core's nodes nearest the row, the outputs between the rails, and every
     # node that moves with RANGE or EN beyond them
-    tracks {VIN VSS EN RANGE HI HIB IAMP IPASS} \
-        {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IPASS} VSS *} 1
+    tracks {VIN VSS EN RANGE HI HIB IAMP IAMPH IPASS} \
+        {{nbias pbias rtop coredrain} {reptop repdrain} VIN {IAMP IAMPH IPASS} VSS *} 1
 }
 
 # POWER DEVICES ON THEIR OWN
@@ -1285,24 +1286,26 @@ set amp [read_cell cinreg_amp]
 # Only names: each device is drawn with the nets and size of the source, and
 # a change of size there needs no change here. A device that is added or
 # renamed goes in one of these lists.
-set amp_switches(nmos) {MCUTN MSWN MOFFN MSWC MOFFC}
-set amp_switches(pmos) {MCUTP MSWP MOFFP MDIODESW MZEROSW}
-set amp_slow_resistors {RSLOWHIB RSLOWHI RDIODEOFF RJOINP RJOINN RJOINC}
-set amp_slow_capacitors {CSLOWHIB CSLOWHI CDIODEOFF}
+set amp_switches(nmos) {MCUTN MOFFN MCASSW}
+set amp_switches(pmos) {MCUTP MOFFPD MSECTSW MZEROSW}
+set amp_slow_resistors {RSLOWHIB RSLOWHI RSECTIONS RSECTSLOW RSINKOFF}
+set amp_slow_capacitors {CSLOWHIB CSLOWHI}
 
 block cinreg_amp {
     group_start
     # IBIAS and NBIAS mirrors, one line each
     source_mirror $amp nmos 4 2 {
-        {MBN 1} {MBN2 1} {MBNT 1} {MTAIL 1}
-    } {MBN MTAIL MBNT MBN2}
+        {MBN 1} {MBN2 1} {MBNT 1} {MTAIL 1} {MBNH 3 merged} {MBN2H 3 merged}
+    } {MBNH MBN2H MBNH MBN MTAIL MBNT MBN2 MBN2H MBNH MBN2H}
     # Sink mirror: M9 and M10 at the centre, their sections interleaved about
-    # them, the cascode bias replica and its section at the ends. The replica's
+    # them, the sections' diode and the cascode bias replica at the ends. The replica's
     # section keeps the 2 um fingers of the source, since one merged 18 um
     # finger set SINKR 40 mV lower in the high range.
     source_mirror $amp nmos 20 4 {
         {M9 1} {M10 1} {M9H 3 merged} {M10H 3 merged} {MCASBASE 1} {MCASBASEH 1}
-    } {MCASBASEH M9H M10H M9H M9 M10 M10H M9H M10H MCASBASE}
+        {MSINKDIODE 3 merged}
+    } {MSINKDIODE MCASBASEH M9H M10H M9H M9 M10 M10H M9H M10H MCASBASE MSINKDIODE
+        MSINKDIODE}
     # the level sink and its match on the fold node, side by side
     device $amp MLEVELSINK
     device $amp MFOLDSINK
@@ -1354,9 +1357,10 @@ block cinreg_amp {
         {MTOPSRCH 1 merged} {MBPTH 2 merged}
     } {M3H M4H M3H M4H M3H MBPT MCASFEED M3 M4 MTOPSRC M4H M3H M4H M3H M4H
         MBPTH MCASFEEDH MBPTH MTOPSRCH}
-    # The source diodes are shorter than the sources, so they have a mirror of
-    # their own at the right, next to the diode switch.
-    source_mirror $amp pmos 5 6 {{MBP 1} {MBPH 3}} {MBPH MBP MBPH MBPH}
+    # The source diodes and the sink sections' feed are shorter than the
+    # sources, so they have a mirror of their own at the right.
+    source_mirror $amp pmos 5 6 {{MBP 1} {MBPH 3} {MSINKFEED 3}} \
+        {MBPH MSINKFEED MBP MBPH MSINKFEED MBPH MSINKFEED}
     group_end pmos
     junction
 
@@ -1376,9 +1380,9 @@ block cinreg_amp {
         capacitor $amp $name
     }
 
-    tracks {VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP} \
+    tracks {VIN VSS VREF FB VSNS GATE IBIAS IBIASH HI HIB BOOST CASR TOP} \
         {FOLDR VIN FOLDL TAIL SINKR {SINKL CASBASE VCASN} VSS GATE - {BOOST CASR} - LEVEL -
-            ZERO - ZEROH - VSNS - FB - VREF - {IBIAS NBIAS BIASP GATECAP DIODEH} - TOP -
+            ZERO - ZEROH - VSNS - FB - VREF - {IBIAS IBIASH NBIAS BIASP GATECAP BIASPHD} - TOP -
             {BIASPH SINKLH CASBASEH} - *} 1 {GATE lower BOOST lower CASR upper TOP lower}
 }
 
@@ -1431,6 +1435,7 @@ set core_nets {
     VSNS  {cinreg_amp VSNS cinreg_pass VSNS cinreg_divider VSNS}
     VIN   {cinreg_bias VIN cinreg_amp VIN cinreg_pass VIN}
     IAMP  {cinreg_bias IAMP cinreg_amp IBIAS}
+    IAMPH {cinreg_bias IAMPH cinreg_amp IBIASH}
     IPASS {cinreg_bias IPASS cinreg_pass IPASS}
     -     {}
     HI    {cinreg_bias HI cinreg_amp HI cinreg_pass HI}

@@ -1,8 +1,8 @@
 * cinreg core: everything but the output capacitor
 
 .subckt cinreg_core VIN VSS VOUT VSNS VREF EN RANGE
-xbias VIN VSS EN RANGE HI HIB IAMP IPASS cinreg_bias
-xamp VIN VSS VREF FB VSNS GATE IAMP HI HIB BOOST BOOST TOP cinreg_amp
+xbias VIN VSS EN RANGE HI HIB IAMP IAMPH IPASS cinreg_bias
+xamp VIN VSS VREF FB VSNS GATE IAMP IAMPH HI HIB BOOST BOOST TOP cinreg_amp
 xpass VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP cinreg_pass
 xdivider VSNS FB VSS cinreg_divider
 

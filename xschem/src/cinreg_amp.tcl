@@ -1,9 +1,9 @@
-ports VIN VSS VREF FB VSNS GATE IBIAS HI HIB BOOST CASR TOP
+ports VIN VSS VREF FB VSNS GATE IBIAS IBIASH HI HIB BOOST CASR TOP
 
 note "NMOS-input folded cascode, current-buffer compensation through CB1 into the output-side fold node"
 note "M6 is a regulated cascode: MBOOST, gated from FOLDR through the MLEVEL diode, drives CASR (BOOST and CASR are joined outside)"
 note "The fold nodes sit about 6 kT/q below VIN, set by the density ratio of MBOOST and MLEVEL"
-note "Sources and sinks have a high-range section of nine units that the range switches bring in, so the density is the same in both ranges"
+note "Sources and sinks have high-range sections of nine units on lines of their own, fed by IBIASH, so the main lines keep their density in both ranges"
 
 # INPUT PAIR
 nmos M1 FOLDL FB TAIL VSS 8u 2u 2 "16 um2 a side, weak inversion"
@@ -46,6 +46,16 @@ nmos M10 SINKR SINKL VSS VSS 4u 20u 1 "matches M9"
 nmos M9H SINKL SINKLH VSS VSS 36u 20u 9 "high-range section"
 nmos M10H SINKR SINKLH VSS VSS 36u 20u 9 "matches M9H"
 
+# SINK SECTIONS
+# SINKLH has a diode of its own, fed at 0.6 of the source sections' current,
+# so the sections sink less than the fold branch carries and M9 takes the
+# rest. A join to SINKL would draw the line's charge from the FOLDL branch
+# alone, which pulled VOUT 10 to 35 mV low for as long as the fade lasted.
+pmos MSINKFEED SINKLH SECTFAST VIN VIN 32.4u 5u 9 "0.6 of MBPH"
+nmos MSINKDIODE SINKLH SINKLH VSS VSS 36u 20u 9 "copy of M9H"
+rhigh RSINKOFF SINKLH SINKOFF 0.5u 1000u "3.1 MOhm"
+nmos MOFFN SINKOFF HIB VSS VSS 1u 0.13u 1 "sinks fade out ahead of the sources"
+
 # CASCODE BIAS
 # VCASN is the cascode's Vgs on a replica of the sink diode. The replica runs
 # at half the density of M9, so SINKR sits a little below SINKL and GATE can
@@ -54,29 +64,40 @@ pmos MCASFEED VCASN BIASP VIN VIN 2.5u 10u 1 "IBIAS/4"
 pmos MCASFEEDH VCASN BIASPH VIN VIN 22.5u 10u 9 "high-range section"
 nmos MCASN VCASN VCASN CASBASE VSS 4u 1u 1 "replica of M8"
 nmos MCASBASE CASBASE CASBASE VSS VSS 2u 20u 1 "M9 at a lower density"
-nmos MCASBASEH CASBASE CASBASEH VSS VSS 18u 20u 9 "high-range section"
+nmos MCASBASEH CASBASEH CASBASE VSS VSS 18u 20u 9 "high-range section, gate on the main line"
+nmos MCASSW CASBASE SLOWHI CASBASEH VSS 1u 0.13u 1 "drain switch, joins about as MCASFEEDH rises"
 
 # SOURCE BIAS
 # BIASP carries about 3 pF of gates, so MBN2 mirrors IBIAS one to one. After
 # a power-up the booster can hold CASR at VIN while FOLDR sits low, and after
 # enable FOLDL sits low while BIASP starts near VIN. MFOLDKICK and MKICKL
 # break those states and are off once the fold nodes are up.
-# MDIODESW must not cut MBPH at once when HI falls. MBN2 still carries the
-# high-range IBIAS for about a microsecond, and MBP alone would take all of
-# it. DIODEOFF follows HIB with the RC of the bias cell's high-range gate.
 nmos MBN IBIAS IBIAS VSS VSS 4u 4u 1 "IBIAS diode"
 nmos MBN2 BIASP IBIAS VSS VSS 4u 4u 1 "IBIAS and more into MBP"
 pmos MBP BIASP BIASP VIN VIN 6u 5u 1 "density of M3, short to keep the line light"
-pmos MBPH DIODEH BIASPH VIN VIN 54u 5u 9 "high-range section"
-pmos MDIODESW DIODEH DIODEOFF BIASP VIN 1u 0.13u 1 "cuts MBPH while IBIAS falls"
-rhigh RDIODEOFF HIB DIODEOFF 0.5u 720u "2.2 MOhm, as RHIGHGATE in the bias"
-cmim CDIODEOFF DIODEOFF VSS 18u 18u "0.5 pF, as CHIGHGATE"
 pmos MKICKL VSS FOLDL BIASP VIN 0.3u 0.5u 1 "off while BIASP sits below FOLDL"
+
+# SOURCE SECTIONS
+# IBIASH only flows while HI is high. Its diode line BIASPHD leads the
+# sections' line BIASPH by the RC of RSECTIONS, and the sink feed is taken
+# from that lead, so the sink sections keep up with the sources as they rise.
+# A longer RC let the sinks overtake the sources at 27 C, and the fold nodes
+# collapsed (VOUT 1.19 V). When HI falls, MOFFPD lifts BIASPHD at once and
+# the sections fade through RSECTSLOW. The tail and the booster's load follow
+# them. A cut within a microsecond left NBIAS behind, and the booster lifted
+# both fold nodes to VIN (VOUT 1.1 V).
+nmos MBNH IBIASH IBIASH VSS VSS 36u 4u 9 "high-range diode, nine of MBN"
+nmos MBN2H BIASPHD IBIASH VSS VSS 36u 4u 9 "IBIASH into MBPH"
+pmos MBPH BIASPHD BIASPHD VIN VIN 54u 5u 9 "high-range diode, density of MBP"
+pmos MOFFPD BIASPHD HI VIN VIN 1u 0.13u 1 "diode line off at once when HI falls"
+pmos MSECTSW SECTFAST HIB BIASPHD VIN 1u 0.13u 1 "fast path while HI is high"
+rhigh RSECTIONS SECTFAST BIASPH 0.5u 32u "100 kOhm, 13 pF of section gates"
+rhigh RSECTSLOW BIASPHD BIASPH 0.5u 500u "1.6 MOhm, fade-out over about 20 us"
 
 # TAIL BIAS
 # The tail, the level sink and the booster load are mirrored from the source
-# line with its sections, so the pair never draws more than the sources give
-# while a range change moves the lines.
+# lines, so the pair never draws more than the sources give while the
+# sections fade.
 pmos MBPT NBIAS BIASP VIN VIN 3.6u 10u 1 "NBIAS about IBIAS/2"
 pmos MBPTH NBIAS BIASPH VIN VIN 32.4u 10u 9 "high-range section"
 nmos MBNT NBIAS NBIAS VSS VSS 2u 4u 1 "tail mirror diode, MTAIL at 0.7 of it"
@@ -87,32 +108,13 @@ pmos MTOPSRC TOP BIASP VIN VIN 1.25u 10u 1 "IBIAS/8"
 pmos MTOPSRCH TOP BIASPH VIN VIN 11.25u 10u 9 "high-range section"
 pmos MTOP VSS CASR TOP VIN 5u 0.5u 2 "TOP 40 mV below FOLDR at 27 C"
 
-# RANGE SWITCHES
-# Each section's gate line hangs on RJOIN from a node that the switches take
-# to the main line in the high range and to the rail in the low range. The
-# sections then fade in and out together over microseconds, and the charge
-# of their gates takes at most about a third of a line's diode current.
-# A bare switch moves that charge at once and stops every source or sink on
-# the line for microseconds. The join waits for SLOWHIB, by when the bias
-# current has risen, and the cut follows HI at once. The hold-off switches
-# are weak, because they and the join overlap for a few ns when HI falls.
-# The sink and bias hold-offs wait for DIODEOFF. At ss -40 C HI falls over
-# tens of ns, and hold-offs on HIB drained SINKL and CASBASE by up to 170 mV.
-rhigh RSLOWHIB HIB SLOWHIB 0.5u 1400u "4.4 MOhm"
+# SLOW RANGE LINES
+rhigh RSLOWHIB HIB SLOWHIB 0.5u 350u "1.1 MOhm"
 cmim CSLOWHIB VIN SLOWHIB 36u 36u "2 pF to VIN, low range at power-up"
-rhigh RSLOWHI HI SLOWHI 0.5u 1400u "4.4 MOhm"
+rhigh RSLOWHI HI SLOWHI 0.5u 700u "2.2 MOhm"
 cmim CSLOWHI SLOWHI VSS 36u 36u "2 pF to VSS, low range at power-up"
 pmos MCUTP SLOWHIB HI VIN VIN 2u 0.13u 1 "2 pF in about 10 ns"
 nmos MCUTN SLOWHI HIB VSS VSS 1u 0.13u 1 "2 pF in about 10 ns"
-pmos MSWP JOINP SLOWHIB BIASP VIN 1u 0.13u 1 "joins the source sections"
-pmos MOFFP JOINP HI VIN VIN 0.3u 1u 1 "source sections off"
-rhigh RJOINP JOINP BIASPH 0.5u 1000u "3.1 MOhm, 13 pF of section gates"
-nmos MSWN JOINN SLOWHI SINKL VSS 1u 0.13u 1 "joins the sink sections"
-nmos MOFFN JOINN DIODEOFF VSS VSS 0.3u 1u 1 "sink sections off"
-rhigh RJOINN JOINN SINKLH 0.5u 500u "1.6 MOhm, 6 pF of section gates, fades out ahead of the sources"
-nmos MSWC JOINC SLOWHI CASBASE VSS 1u 0.13u 1 "joins the bias sections"
-nmos MOFFC JOINC DIODEOFF VSS VSS 0.3u 1u 1 "bias sections off"
-rhigh RJOINC JOINC CASBASEH 0.5u 500u "1.6 MOhm, as RJOINN"
 
 # COMPENSATION
 cmim CB1 VSNS FOLDR 13.6u 13.6u "Cb 0.28 pF, VSNS to fold node"

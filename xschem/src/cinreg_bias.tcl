@@ -1,8 +1,9 @@
-ports VIN VSS EN RANGE HI HIB IAMP IPASS
+ports VIN VSS EN RANGE HI HIB IAMP IAMPH IPASS
 
 note "Constant-gm core, about 60 nA per branch at tt 27 C, set by VT ln8 across R1"
 note "HI follows RANGE and EN through the delay of R2 into C2A and C2B and falls at once with EN"
-note "High-range currents rise when ramp passes VIN less VTP, ahead of HI, and fade within about 1 us after HI falls"
+note "IPASS rises when ramp passes VIN less VTP, ahead of HI"
+note "The amplifier's high-range current goes to IAMPH while HI is high, and to IAMP through the start-up window"
 
 # ENABLE BUFFER
 pmos MENINV enb EN VIN VIN 0.3u 0.5u 1 "long L limits crowbar on slow EN edges"
@@ -43,7 +44,9 @@ nmos MREPHOLD phigh HI repdrain VSS 0.6u 0.13u 1 "beside MREPON until HI falls"
 
 # OUTPUT MIRRORS
 pmos MAMP IAMP pbias VIN VIN 2.5u 2u 5 "100 nA, always on"
-pmos MAMPHIGH IAMP phighslow VIN VIN 22.5u 2u 45 "900 nA more in the high range"
+pmos MAMPHIGH ampfeed phighslow VIN VIN 22.5u 2u 45 "900 nA more in the high range"
+nmos MAMPSTART IAMP starting ampfeed VSS 1u 0.13u 1 "into the main lines through the start-up window"
+nmos MAMPHI IAMPH HI ampfeed VSS 1u 0.13u 1 "into the amplifier's sections while HI is high"
 pmos MPASS IPASS phighslow VIN VIN 12.5u 2u 25 "500 nA in the high range"
 
 # HIGH-RANGE GATE
@@ -54,7 +57,7 @@ rhigh R3 reptop VSS 0.5u 182.5u "half of R1, 120 nA"
 pmos MRELEASE releasefeed pbias VIN VIN 0.5u 2u 1 "20 nA lifts phigh slowly"
 pmos MRELEASEON phigh high releasefeed VIN 0.3u 0.13u 1 "release on while ramp is high"
 pmos MGATEOFF phigh enable VIN VIN 0.3u 0.13u 1 "phigh to VIN at once when EN falls"
-rhigh RHIGHGATE phigh phighslow 0.5u 720u "2.2 MOhm, high-range currents ramp over about 3 us"
+rhigh RHIGHGATE phigh phighslow 0.5u 360u "1.1 MOhm, high-range currents ramp over about 1.5 us"
 cmim CHIGHGATE VIN phighslow 18u 18u "0.5 pF to VIN"
 
 # HIGH-RANGE CURRENTS UP
@@ -71,9 +74,9 @@ nmos MREQRANGEN requestb RANGE requeststack VSS 0.3u 0.5u 1 "drives only R2"
 nmos MREQENN requeststack enable VSS VSS 0.3u 0.5u 1 "drives only R2"
 
 # DELAY
-rhigh R2 requestb ramp 0.5u 720u "2.2 MOhm, RC 3.3 us, 5.5 us delay at tt"
-cmim C2A VIN ramp 22.35u 22.35u "half of 1.5 pF to VIN, in two as the generator stops at 30 um"
-cmim C2B VIN ramp 22.35u 22.35u "other half, so ramp powers up high"
+rhigh R2 requestb ramp 0.5u 720u "2.2 MOhm, RC 1.6 us"
+cmim C2A VIN ramp 15.8u 15.8u "half of 0.75 pF to VIN"
+cmim C2B VIN ramp 15.8u 15.8u "other half, so ramp powers up high"
 pmos MRAMPOFF ramp enable VIN VIN 0.3u 0.5u 1 "ramp to VIN at once when EN falls"
 pmos MRAMPHOLD ramp kick VIN VIN 0.3u 0.5u 1 "ramp held high while the core starts"
 

@@ -12,19 +12,22 @@ few microamps of quiescent current, or a 10 mA range.
 The error amplifier is an NMOS-input folded cascode whose output-side
 cascode is regulated by a small booster, so the fold current stays near
 the pair current. Its folded sources and sinks have high-range sections
-of nine units on gate lines of their own, joined to the main lines
-through resistors, so every device keeps its current density in both
-ranges. MPL is driven from a cascoded replica diode (1/533 of MPL) through
-RSLOW, and a release path lifts MPL's gate when MPS starves. The core
-(everything but the output capacitor) is drawn in Magic and every row is
-simulated on its extracted netlist.
+of nine units on gate lines with diodes of their own. The bias cell feeds
+them with the high-range part of the amplifier's current (IAMPH) while HI
+is high, so the main bias lines keep their current and voltage in both
+ranges. The sink sections run at 0.6 of the source sections' current, and
+the sink diode M9 takes the rest of the fold branch. MPL is driven from a
+cascoded replica diode (1/533 of MPL) through RSLOW, and a release path
+lifts MPL's gate when MPS starves. The core (everything but the output
+capacitor) is drawn in Magic and every row is simulated on its extracted
+netlist.
 
 ```
              +------------------------------------------------------------------+
 EN ----+---->| cinreg_bias: constant-gm core, start-up, RC range delay -> HI     |
-RANGE -+     |   IAMP 0.1 / 1 uA, IPASS 0 / 0.5 uA (ramped over a few us)       |
+RANGE -+     |   IAMP 0.1 uA, IAMPH 0 / 0.9 uA, IPASS 0 / 0.5 uA                |
              +------------------+---------------------------+-------------------+
-                                | IAMP                      | IPASS, HI
+                                | IAMP, IAMPH               | IPASS, HI
              +------------------v-----------+   +-----------v-------------------+
 VREF ------->| cinreg_amp: NMOS-input       |   | cinreg_pass: MPS (40 um),     |
  (50 kOhm)   | folded cascode, regulated    |-->| sense 1/10, threshold, 1/533  |---+--> VOUT
@@ -141,11 +144,12 @@ and `make png`.
 | EN | input | VIN-domain CMOS | high enables, low turns every current off and holds both pass gates at VIN |
 | RANGE | input | VIN-domain CMOS | high selects the 10 mA range, low the 300 uA range |
 
-The high range is released through an RC delay of 4 to 7 us at typical
-after RANGE rises (or after EN, with RANGE high), and not before the
-high-range pass current is up. The full 10 mA load may be drawn
-20 us after RANGE rises. Before that, the load must stay within the low
-range.
+The high range is released through an RC delay after RANGE rises (or
+after EN, with RANGE high), and not before the high-range pass current is
+up. On the drawn core HI rises about 6 us after RANGE at typical and 13 us
+at ss -40 C, and the amplifier's sections are in some 6 us later. The full
+10 mA load may be drawn 20 us after RANGE rises. Before that, the load must
+stay within the low range.
 
 ## Layout of the repository
 
