@@ -7,8 +7,8 @@
 * BOOST and CASR brought out rather than joined. The blocks are each drawn
 * and extracted, but the wiring between them is not in this bench.
 .subckt cinreg_open VIN VSS VOUT VSNS VREF EN RANGE BOOST CASR
-xbias VIN VSS EN RANGE HI HIB IAMP IPASS cinreg_bias
-xamp VIN VSS VREF FB VSNS GATE IAMP HI HIB BOOST CASR TOP cinreg_amp
+xbias VIN VSS EN RANGE HI HIB IAMP IAMPH IPASS cinreg_bias
+xamp VIN VSS VREF FB VSNS GATE IAMP IAMPH HI HIB BOOST CASR TOP cinreg_amp
 xpass VIN VSS VOUT VSNS GATE EN HI IPASS LARGEGATE TOP cinreg_pass
 xdivider VSNS FB VSS cinreg_divider
 xcout VOUT VSS cinreg_cout
