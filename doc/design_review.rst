@@ -141,9 +141,10 @@ Second review
      - The folded loads can't stay in strong inversion in both ranges.
      - Held. The folded sources, the sinks, the cascode bias, the tail
        bias and the top replica each have a high-range section of nine
-       units on a gate line of its own, which RJOIN joins to the main
-       line or holds at the rail, so every device keeps its density in
-       both ranges.
+       units. The sections run on diode lines of their own, fed by the
+       bias cell's high-range current (IAMPH) only while HI is high, so
+       every device keeps its density in both ranges and the main lines
+       do not move when RANGE changes.
      - range_switch (every corner); vout_low_mismatch, vout_high_mismatch
 
 Revision review
