@@ -676,3 +676,40 @@ Load-step figures voided by the early step
   settled step's figures, which had passed the guard (98.9 mV, 1.34 us).
 - Fix: the early step has a deck of its own, ``range_load``. Its row still
   fails on the refusal.
+
+High range after RANGE rises
+----------------------------
+
+- Symptom: after RANGE rose, VOUT sat 10 to 35 mV low for tens of
+  microseconds (0.7666 V at tt and 0.7643 V at ss_85c_1v05 20 us after the
+  edge), so the load step drawn then read 153 mV at tt and was refused at
+  ss 85 C. At ss_m40c_1v05 HI rose only after that step (1155 mV), and
+  start-up in the high range took 42.5 us there.
+- Cause: the high-range sections of sources, sinks and cascode bias faded
+  in through RJOIN from the main lines, about 40 us for the sources and
+  10 us for the sinks. The sink sections drew their gate charge from SINKL,
+  which only the FOLDL branch feeds, and the sinks joined ahead of the
+  sources, which is an offset while they fade. At ss -40 C the join switch
+  conducted only once SLOWHIB was under about 0.1 V.
+- Attempts, each on the load step 20 us after RANGE: splitting the sink
+  join between SINKL and SINKR (CASBASE shorted, VOUT 0.30 V); joins on HI
+  (glitches of +67 and -60 mV); joins on SLOWHI with a faster range delay
+  (65.6 and 68.8 mV on the schematic, 86.7 mV extracted at tt, refused at
+  ss -40 C by MPL's handover).
+- Fix: the sections run on diode lines of their own, fed by a new bias
+  output, IAMPH, only while HI is high (MAMPHI), and through the start-up
+  window into IAMP. The main lines keep their current in both ranges. The
+  source sections follow their diode line through RSECTIONS (100 kOhm), the
+  sink diode is fed at 0.6 of the source sections from the leading diode
+  line, and on the fall the sources fade out through RSECTSLOW with the
+  sinks slightly ahead (cutting everything at once collapsed the fold
+  nodes to VIN). The cascode-bias section is switched at its drain with
+  its gate on CASBASE, since a gate on the sink section line starved it at
+  ff. The range delay and the bias cell's high-range gate are faster (HI
+  6.3 us after RANGE at tt, 12.8 us at ss -40 C). The early load step then
+  reads 81.0 mV at tt, 99.7 mV at ss_m40c_1v05 and 97.7 mV at
+  ss_85c_1v05. RSECTIONS is sensitive: 200 kOhm collapsed the loop and
+  50 kOhm gave -90 mV.
+- Cost: the high range sits 5 to 12 mV lower than before, because M9
+  takes the rest of the fold branch at a density that M10 does not see,
+  and pm_high_full fell from 70.9 to 55.5 deg at tt.
