@@ -647,8 +647,27 @@ Crossings on the drawn core
   M8 and SINKR rises by about 8 to 11 mV. At ff 85 C, 1.05 V, wcs every
   margin is then measured (59.2 to 95.5 deg), and at ss_m40c_1v05 GATE
   keeps 34 mV inside the swing at 10 mA. The cold fast light-load margin
-  is open (pending row crossings): moving the crossing out of the dip
-  trades against pm_low_full, which CGATE holds.
+  is open (pending row crossings).
+- Analysis of the cold fast case (Tian runs on the extracted core, low
+  range): at 5 uA MPS carries 6 uA (gm 177 uS), so the output pole lies
+  near 25 kHz, while the input pair runs at 20 nA a side (gm1 0.82 uS) and
+  puts the zero of the path through Cb near 350 kHz. The loop crosses at
+  300 kHz, in the dip between them. A larger Cb lifts pm_low_light but
+  lowers the fold-node pole that bounds pm_low_full at 300 uA (Cb 1.5, 2
+  and 3 times: 50.8, 59.9, 70.6 deg against 46.2, 42.5, 38.4 deg); RZERO
+  and Cff do not reach it.
+- Attempts on it, each outside CI: (1) a Miller capacitor CMILLER of
+  0.28 pF from VSNS to GATE, always connected, gave 62.9 deg at the
+  crossing and 59.5 deg or more on every stability row at the four
+  corners, but low-range start-up at ss_m40c_1v05 no longer regulated
+  within the 60 us run (VOUT 0.506 V at 300 uA), because the amplifier's
+  tens of nanoamps must also pull VOUT's rise back off GATE, and
+  enable_settle at tt rose to 27.4 us; (2) CMILLER switched in the low
+  range only left pm_high_200u at 44.3 deg at the crossing, from the idle
+  plate and hold resistor on GATE; (3) CMILLER of 0.14 and 0.2 pF gave
+  about 53.8 deg at the crossing but still did not start at ss -40 C. None
+  was kept. A switch that brings CMILLER in only after start-up, from the
+  bias cell, is the next step.
 
 Layout script sizes
 -------------------
