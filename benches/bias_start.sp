@@ -5,11 +5,12 @@
 vin vin 0 pwl(0 0 {tramp} {vdd})
 ren en vin 10k
 rrange range 0 10k
-xbias vin 0 en range hi hib iamp ipass cinreg_bias
+xbias vin 0 en range hi hib iamp iamph ipass cinreg_bias
 
 * AMPLIFIER AND PASS DIODES
 viamp iamp iampload 0
 xamp iampload iampload 0 0 sg13_lv_nmos w=4u l=4u ng=1
+xamph iamph iamph 0 0 sg13_lv_nmos w=36u l=4u ng=9
 vipass ipass ipassload 0
 xpass ipassload ipassload 0 0 sg13_lv_nmos w=1u l=2u ng=1
 
