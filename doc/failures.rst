@@ -728,7 +728,11 @@ High range after RANGE rises
   6.3 us after RANGE at tt, 12.8 us at ss -40 C). The early load step then
   reads 81.0 mV at tt, 99.7 mV at ss_m40c_1v05 and 97.7 mV at
   ss_85c_1v05. RSECTIONS is sensitive: 200 kOhm collapsed the loop and
-  50 kOhm gave -90 mV.
+  50 kOhm gave -90 mV. Start-up at ss_m40c_1v05 also came down, from 30.7
+  to 42.5 us to 23.0 to 34.5 us over the four enable runs (run "ci6"); the
+  slowest is now the low range at 300 uA, where GATE stays at VIN for
+  about 13 us after EN on the low-range current (pending row
+  enable_settle).
 - Cost: the high range sits 5 to 12 mV lower than before, because M9
   takes the rest of the fold branch at a density that M10 does not see,
   and pm_high_full fell from 70.9 to 55.5 deg at tt.

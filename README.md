@@ -43,7 +43,7 @@ VREF ------->| cinreg_amp: NMOS-input       |   | cinreg_pass: MPS (40 um),     
 
 ![Drawn core](doc/layout.png)
 
-The drawn core (`make png`, from the GDS of `make layout`), 1.4 by 0.7
+The drawn core (`make png`, from the GDS of `make layout`), 1.9 by 0.7
 mm: the pass stage at the bottom with MPL in two halves about MPS, the
 amplifier above it in its guard rings with the divider at its left, and
 the bias at the top. Each net between blocks runs on a Metal5 column of
@@ -51,38 +51,37 @@ the channel at the left.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of this
-revision (`signoff run signoff/cinreg.toml` and `signoff run
-signoff/cinreg_core.toml`), and every one is simulated on the drawn core,
-extracted by `make extracted`. The corners are tt 27 C 1.20 V, ss -40 C
-1.05 V, ss 85 C 1.05 V and ff 85 C 1.32 V. "Refused" means that the bench
-guard found the loop without gain before the event, so the row fails
-there. Every row that is not met stands in `signoff/pending`, with its
-reason. The phase margins, the booster margins, the output over line and
-load, the ringing rows and the quiescent current are met at every
-corner. The load-step rows, the range change and start-up in the high
-range are not.
+Every figure below is from run "ci6": `.ci/run` on a clean clone of
+revision 84737fa (`signoff run signoff/cinreg.toml` and `signoff run
+signoff/cinreg_core.toml`). Every one is simulated on the drawn core,
+extracted by `make extracted`; none comes from the schematic. The corners
+are tt 27 C 1.20 V, ss -40 C 1.05 V, ss 85 C 1.05 V and ff 85 C 1.32 V.
+Every row that is not met stands in `signoff/pending`, with its reason.
+The output over line, load and mismatch, the load step, the phase and
+booster margins, the ringing rows and the quiescent current are met at
+every corner. The release of the load, the range change and start-up
+after EN are not.
 
 | Row | Limit | tt | ss -40 C | ss 85 C | ff 85 C | Status |
 |---|---|---|---|---|---|---|
-| vout_typical | 0.768 to 0.832 V | 0.7993 to 0.8015 V | | | | met |
-| vout_corners | 0.768 to 0.832 V | 0.7993 to 0.8015 V | 0.7974 to 0.8008 V | 0.7985 to 0.8007 V | 0.7978 to 0.8005 V | met |
-| vout_low (1.05 and 1.32 V) | at least 0.768 V | 0.797 V | 0.783 V | 0.798 V | 0.796 V | met |
-| vout_high (1.05 and 1.32 V) | at most 0.832 V | 0.802 V | 0.802 V | 0.802 V | 0.801 V | met |
-| vout_low_mismatch (3 sigma, 30 samples) | 0.768 to 0.832 V | 0.783 to 0.810 V | -0.338 to 1.67 V | 0.783 to 0.810 V | 0.784 to 0.807 V | pending |
-| vout_high_mismatch (3 sigma, 30 samples) | 0.768 to 0.832 V | 0.794 to 0.810 V | 0.793 to 0.811 V | 0.795 to 0.809 V | 0.793 to 0.807 V | met |
-| undershoot | at most 120 mV | 81.8 mV | 80.0 mV | refused | 38.3 mV | pending |
-| settling | at most 5 us | 1.0 us | 3.1 us | refused | 0.17 us | pending |
-| pm_low_light | at least 45 deg | 48.5 deg | 59.3 deg | 55.8 deg | 59.5 deg | met |
-| pm_low_full | at least 45 deg | 54.5 deg | 60.5 deg | 65.3 deg | 50.4 deg | met |
-| pm_high_light | at least 45 deg | 77.6 deg | 81.1 deg | 78.8 deg | 100.7 deg | met |
-| pm_high_full | at least 45 deg | 70.9 deg | 72.3 deg | 72.4 deg | 73.7 deg | met |
-| ramp_ringing | at most 8 mV | 2.89 mV | 7.11 mV | 3.33 mV | 0.29 mV | met |
-| iq_low | at most 4 uA | 3.79 uA | | | | met |
-| iq_high | at most 80 uA | 42.3 uA | | | | met |
-| range_switch | at most 40 mV | 115 mV | 178 mV | 121 mV | 131 mV | pending |
-| enable_settle | at most 20 us | 19.8 us | 42.5 us | 23.8 us | 12.2 us | pending |
-| enable_overshoot | at most 5 % | 30.8 % | 2.5 % | 7.3 % | 46.7 % | pending |
+| vout_typical | 0.768 to 0.832 V | 0.7947 to 0.8007 V | | | | met |
+| vout_corners | 0.768 to 0.832 V | 0.7947 to 0.8007 V | 0.7963 to 0.7987 V | 0.7903 to 0.8013 V | 0.7905 to 0.8017 V | met |
+| vout_low (1.05 and 1.32 V) | at least 0.768 V | 0.794 V | 0.796 V | 0.790 V | 0.788 V | met |
+| vout_high (1.05 and 1.32 V) | at most 0.832 V | 0.801 V | 0.800 V | 0.803 V | 0.802 V | met |
+| vout_low_mismatch (3 sigma, 30 samples) | 0.768 to 0.832 V | 0.785 to 0.804 V | 0.781 to 0.809 V | 0.781 to 0.801 V | 0.780 to 0.799 V | met |
+| vout_high_mismatch (3 sigma, 30 samples) | 0.768 to 0.832 V | 0.786 to 0.815 V | 0.785 to 0.816 V | 0.788 to 0.816 V | 0.790 to 0.813 V | met |
+| undershoot | at most 120 mV | 80.6 mV | 80.2 mV | 97.3 mV | 35.0 mV | met |
+| settling | at most 5 us | 1.03 us | 2.43 us | 0.81 us | 0.29 us | met |
+| pm_low_light | at least 45 deg | 48.6 deg | 59.4 deg | 55.9 deg | 59.7 deg | met |
+| pm_low_full | at least 45 deg | 54.8 deg | 62.5 deg | 66.0 deg | 50.9 deg | met |
+| pm_high_light | at least 45 deg | 76.9 deg | 82.7 deg | 79.8 deg | 109.7 deg | met |
+| pm_high_full | at least 45 deg | 55.4 deg | 56.8 deg | 56.6 deg | 63.4 deg | met |
+| ramp_ringing | at most 8 mV | 2.31 mV | 5.73 mV | 2.89 mV | 0.23 mV | met |
+| iq_low | at most 4 uA | 3.82 uA | | | | met |
+| iq_high | at most 80 uA | 44.5 uA | | | | met |
+| range_switch | at most 40 mV | 65.0 mV | 99.7 mV | 71.4 mV | 95.0 mV | pending |
+| enable_settle | at most 20 us | 14.4 us | 34.5 us | 18.3 us | 8.2 us | pending |
+| enable_overshoot | at most 5 % | 8.3 % | 0.65 % | 3.9 % | 50.5 % | pending |
 | bias_start | at most 10 us | 0 us | 0 us | 0 us | 0 us | met |
 | vout_drawn (core configuration) | 0.768 to 0.832 V | met | met | met | met | met |
 | model_agreement | at most 20 % | | | | | pending, no model yet |
@@ -91,24 +90,32 @@ The project's own rows:
 
 | Row | Limit | tt | ss -40 C | ss 85 C | ff 85 C | Status |
 |---|---|---|---|---|---|---|
-| pm_high_150u | at least 45 deg | 88.1 deg | 57.9 deg | 87.0 deg | 97.4 deg | met |
-| pm_high_200u | at least 45 deg | 58.9 deg | 57.8 deg | 73.4 deg | 91.9 deg | met |
-| pm_high_1m | at least 45 deg | 63.5 deg | 81.8 deg | 70.2 deg | 71.2 deg | met |
-| booster_margin_* | at least 45 deg | 93 to 109 deg | 75 to 99 deg | 93 to 112 deg | 79 to 111 deg | met |
-| ramp_sustained_ripple | at most 1 mV | 0.0005 mV | 0.001 mV | 0.0005 mV | 0 mV | met |
-| range_load_undershoot | at most 120 mV | 153 mV | 1155 mV | refused | 42.0 mV | pending |
-| release_overshoot | at most 120 mV | 132.8 mV | 157.8 mV | refused | 69.4 mV | pending |
+| pm_high_150u | at least 45 deg | 88.1 deg | 60.6 deg | 92.0 deg | 84.0 deg | met |
+| pm_high_200u | at least 45 deg | 58.0 deg | 61.1 deg | 74.8 deg | 79.9 deg | met |
+| pm_high_1m | at least 45 deg | 66.2 deg | 81.8 deg | 73.0 deg | 69.3 deg | met |
+| booster_margin_* | at least 45 deg | 93 to 105 deg | 73 to 99 deg | 91 to 106 deg | 79 to 106 deg | met |
+| ramp_sustained_ripple | at most 1 mV | 0.0005 mV | 0.0011 mV | 0.0005 mV | 0 mV | met |
+| range_load_undershoot | at most 120 mV | 80.5 mV | 99.8 mV | 97.5 mV | 35.0 mV | met |
+| release_overshoot | at most 120 mV | 132.7 mV | 149.2 mV | 148.8 mV | 60.6 mV | pending |
+
+signoff noted that some operating points of the accuracy, stability,
+range-switch, range-load and booster benches converged only through
+ngspice's transient fallback (the accuracy sweeps at no load, the others
+at ss -40 C). That fallback is a 300 us power-up whose loads ramp over the
+whole run, and each bench's guard checks the loop before any figure.
 
 The core's configuration passed whole: zero DRC errors, an LVS match, the
 project's kit-rule script and the planted layout fault. The planted
 Miller fault of the regulator's configuration is caught by pm_high_full.
+The crossings of the specification's ranges that no locked corner holds
+are run outside CI by `make crossings` (doc/crossings.rst); one row misses
+there, pm_low_light at ff -40 C, 1.32 V with fast passives (37.5 deg).
 
 The rows of signoff/cinreg.toml run on netlists that `make extracted`
 writes in build/pex. Magic extracts each drawn cell flat, with capacitance
-only and the parallel fingers of every device merged (285 devices in the
-core, against 752 in signoff's own extraction), and the nets carry the
-schematic's names, so that the benches' probes reach them. signoff takes
-each as the cell's `extracted` netlist after matching it with the
+only and the parallel fingers of every device merged, and the nets carry
+the schematic's names, so that the benches' probes reach them. signoff
+takes each as the cell's `extracted` netlist after matching it with the
 schematic and with Magic's capacitance.
 
 ## Setting up
@@ -124,7 +131,7 @@ make sim     # main benches at typical, with their figures
 make test    # CI: netlists, tcltest cases, signoff run, pending list
 ```
 
-`.ci/run` (which runs `make test`) took 28 minutes on the eight-core
+`.ci/run` (which runs `make test`) took 17 minutes on the eight-core
 machine for the run above, both configurations included. It needs magic,
 netgen and KLayout as well, for the layout, its checks, the extraction
 and `make png`.
