@@ -9,6 +9,8 @@ file delete -force $scratch
 file mkdir $scratch
 
 # HELPERS
+source [file join $root tests files.tcl]
+
 # Runs guard.tcl and returns {status figures stderr refused}, figures as a
 # dict and refused as the names on 'guard:' lines.
 proc measure {args} {
@@ -26,19 +28,6 @@ proc measure {args} {
     }
     set refused [lmap {match name} [regexp -all -line -inline {^guard: (\S+) (?:refused|withheld)} $text] {set name}]
     list $status $figures [string trim [slurp $err]] $refused
-}
-
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # Writes guard.txt and returns its path.

@@ -11,18 +11,7 @@ if {![info exists env(PDK_ROOT)]} {
 set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
 # HELPERS
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tests files.tcl]
 
 # Draws one block from a copy of xschem/src with the line of one device left
 # out, and returns {gds errors}: whether the block's GDS was written, and the

@@ -10,6 +10,8 @@ file mkdir $scratch
 set pi [expr {acos(-1.0)}]
 
 # HELPERS
+source [file join $root tests files.tcl]
+
 # Runs ring.tcl and returns {status figures stderr}, figures as a dict.
 proc measure {args} {
     set out [file join $::scratch stdout.txt]
@@ -24,19 +26,6 @@ proc measure {args} {
         dict set figures $name $value
     }
     list $status $figures [string trim [slurp $err]]
-}
-
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # Returns ok, or what is wrong with one figure.
