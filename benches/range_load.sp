@@ -14,9 +14,10 @@ xnsecond out middle 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 vin vin 0 {vdd}
 vref vref_src 0 0.6
 rref vref_src vref 50k
-ven en_src 0 {vdd}
+* EN RISES AT 1 US, RANGE AT 60 US
+ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 xen en_src en vin driver
-vrange range_src 0 pwl(0 0 20u 0 20.1u {vdd})
+vrange range_src 0 pwl(0 0 60u 0 60.1u {vdd})
 xrange range_src range vin driver
 * cinreg as its core and output capacitor, so that the core's inner nets
 * are reached as xcore.n in the schematic and in the extracted core
@@ -24,31 +25,38 @@ xcore vin 0 vout vout vref en range cinreg_core
 xcout vout 0 cinreg_cout
 btemp celsius 0 v = temper
 
-* LOAD: 0.1 MA, UP AT 50 US
-iload vout 0 pwl(0 100u 50u 100u 51u 10m)
+* LOAD: 0.1 MA, UP AT 90 US
+* The 0.1 mA is a resistor, so that the regulator that is off at the
+* operating point is not pulled below ground.
+rload vout 0 8k
+iload vout 0 pwl(0 0 90u 0 91u 9.9m)
 
 * The load step of the loadstep bench, drawn as soon after RANGE rises as
 * full load is allowed. It has a deck of its own, so that a refusal here
 * leaves the settled step's figures standing. Figures go to guard.txt for
 * meas/guard.tcl.
 *
+* The regulator starts from EN, as in the chip. With EN high from a CMOS
+* gate at the operating point, ngspice's transient fallback failed at
+* ss -40 C, 1.32 V.
+*
 * Internal steps are capped at 20 ns, as in the loadstep bench.
 .control
 set num_threads=1
 save v(vout) v(vin) v(celsius) v(xcore.hi) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
-tran 5n 71u 0 20n
+tran 5n 111u 0 20n
 let temperature = v(celsius)[0]
 echo temp $&temperature > guard.txt
 
 set line = ( point early )
 foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
-  meas tran probe find v($node) at=49.9u
+  meas tran probe find v($node) at=89.9u
   set line = ( $line $&probe )
   unlet probe
 end
 echo $line >> guard.txt
-meas tran vbefore avg v(vout) from=45u to=50u
-meas tran vlowest min v(vout) from=50u to=71u
+meas tran vbefore avg v(vout) from=85u to=90u
+meas tran vlowest min v(vout) from=90u to=111u
 let range_undershoot = (vbefore - vlowest) * 1000
 echo figure range_undershoot_mv $&range_undershoot early >> guard.txt
 .endc
