@@ -128,9 +128,11 @@ Second review
      - vout_low at 1.05 V (pending at the slow and fast corners)
    * - 4
      - Nothing says when full load may follow RANGE.
-     - Held. Full load may be drawn 20 us after RANGE rises. The load step
-       is also run at that time.
-     - project row range_load_undershoot
+     - Held. The README's ports section gives the delay after which full
+       load may be drawn. The load step is also run at that time, with EN
+       and RANGE from CMOS gates.
+     - project row range_load_undershoot; ``range_load`` in ``make
+       crossings``
    * - 5
      - A sustained oscillation near the handover passes the ringing row.
      - Held. Project rows hold the margin at 150 uA, 200 uA and 1 mA, and
@@ -205,6 +207,12 @@ signoff/cinreg.toml`` on the extracted core at every corner.
        over 20 us at the end of each hold.
      - ramp_ringing, ramp_sustained_ripple; a tcltest case of a 300 kHz
        ring
+   * - 16
+     - The README allowed full load 20 us after RANGE and said EN low
+       cuts every current. The extracted core holds neither.
+     - README and pending reasons corrected, with a delay that
+       ``range_load`` meets.
+     - ``range_load`` at every corner and crossing
 
 Offset by device group
 ----------------------

@@ -384,6 +384,16 @@ Range switch of the drawn core
   the bias lines from the switching nets (5 fF). The row reads 47.2 mV, on
   the rise of RANGE at 1.05 V. The extracted bench takes about 16 minutes
   alone, and a run on a loaded machine ran past its 30 minute time-out.
+- Symptom: a RANGE pulse shorter than the release delay still releases
+  the high range after RANGE has fallen, and the output then falls much
+  further than the ``range_switch`` figures. This was seen in runs outside
+  the project's benches. ``range_switch`` holds each level for 40 us,
+  longer than the delay.
+- Cause: once the C-element has latched, HIB waits only for ``ready`` and
+  ``high``, and ``high`` falls only after R2 and C2 have run back, so a
+  request withdrawn before ``ready`` is still carried out.
+- Fix: none in the circuit. The README and the pending reason ask for
+  RANGE to be held for longer than the delay.
 
 Start-up at ss -40 C after the fold-source revision
 ---------------------------------------------------
@@ -518,6 +528,10 @@ Start-up overshoot at full load in the high range
   cell, 29.5 %; (5) HI brought early during the window, 30.0 %.
 - Fix: open. MPL's drive needs a limit while GATE sits at the bottom of its
   swing at start-up.
+- Symptom: the pending reason tied the miss to EN rising with RANGE high
+  and 10 mA of load, a start that the README excludes. At ff_85c_1v32 the
+  row also misses in both ranges at light load, and at 300 uA in the high
+  range, which ``enable`` does not run. The reason now says so.
 
 Operating points of a regulator that is off
 -------------------------------------------
@@ -668,6 +682,9 @@ Crossings on the drawn core
   about 53.8 deg at the crossing but still did not start at ss -40 C. None
   was kept. A switch that brings CMILLER in only after start-up, from the
   bias cell, is the next step.
+- ``make crossings`` now also runs ff -40 C, 1.05 V with bcs passives,
+  the other end of the supply range, where pm_low_light misses with
+  40.2 deg from the same dip.
 
 Layout script sizes
 -------------------
@@ -736,3 +753,17 @@ High range after RANGE rises
 - Cost: the high range sits 5 to 12 mV lower than before, because M9
   takes the rest of the fold branch at a density that M10 does not see,
   and pm_high_full fell from 70.9 to 55.5 deg at tt.
+- Symptom: the README allowed full load 20 us after RANGE rises. A run
+  outside the project's benches, at ss -40 C, 1.32 V with wcs passives and
+  EN from a two-inverter CMOS gate, found that step over 120 mV.
+  ``range_load`` ran only at the locked corners, with EN through 10 kOhm
+  (108.0 mV there in a scratch run).
+- Cause: at ss -40 C HI rises about 13 us after RANGE and the sections
+  are in some 6 us later, so 20 us left about a microsecond.
+- Fix: the README allows full load 30 us after RANGE rises. ``range_load``
+  draws the step then, with EN and RANGE from CMOS gates, and starts the
+  regulator from EN, because with EN high from a CMOS gate at the
+  operating point ngspice's transient fallback failed at ss -40 C, 1.32 V.
+  Run "rl30" reads 80.2 mV at tt and 34.9 to 97.6 mV at the other
+  corners, and ``make crossings`` 44.6 to 104.9 mV (68.6 mV at ss -40 C,
+  1.32 V).
