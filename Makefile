@@ -84,8 +84,9 @@ sim: netlists
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench and the range-load step at the corners that
-# crossings/cinreg_crossings.toml adds, one corner at a time with its own supply, so that the accuracy bench
-# is not swept over both supplies. A missed row is reported, not stopped on.
+# crossings/cinreg_crossings.toml adds, one corner at a time with its own
+# supply, so that the accuracy bench is not swept over both supplies. A
+# missed row is reported, not stopped on.
 CROSSINGS := crossings/cinreg_crossings.toml
 CROSSING_BENCHES := bias_start accuracy stability range_load
 CROSSING_CORNERS := ff_85c_1v05_bcs:1.05 ff_85c_1v05_wcs:1.05 ss_m40c_1v05_bcs:1.05 \

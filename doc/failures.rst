@@ -756,8 +756,9 @@ High range after RANGE rises
 - Symptom: the README allowed full load 20 us after RANGE rises. A run
   outside the project's benches, at ss -40 C, 1.32 V with wcs passives and
   EN from a two-inverter CMOS gate, found that step over 120 mV.
-  ``range_load`` ran only at the locked corners, with EN through 10 kOhm
-  (108.0 mV there in a scratch run).
+  ``range_load`` ran only at the locked corners, with EN through 10 kOhm.
+  With EN and RANGE through 10 kOhm, a scratch run at that crossing read
+  108.0 mV.
 - Cause: at ss -40 C HI rises about 13 us after RANGE and the sections
   are in some 6 us later, so 20 us left about a microsecond.
 - Fix: the README allows full load 30 us after RANGE rises. ``range_load``
