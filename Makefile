@@ -75,8 +75,8 @@ png: doc/layout.png
 doc/layout.png: build/cinreg_core.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py build/cinreg_core.gds $@
 
-# MAIN BENCHES AT TYPICAL
-sim: netlists
+# MAIN BENCHES AT TYPICAL, ON THE EXTRACTED CORE
+sim: netlists extracted
 	@for bench in $(MAIN_BENCHES); do \
 	    echo "== $$bench"; \
 	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
@@ -92,7 +92,7 @@ CROSSING_BENCHES := bias_start accuracy stability range_load
 CROSSING_CORNERS := ff_85c_1v05_bcs:1.05 ff_85c_1v05_wcs:1.05 ss_m40c_1v05_bcs:1.05 \
     ss_85c_1v05_bcs:1.05 ff_m40c_1v32_bcs:1.32 ff_m40c_1v05_bcs:1.05 ss_m40c_1v32_wcs:1.32
 
-crossings: netlists
+crossings: netlists extracted
 	@mkdir -p build/crossings
 	@for pair in $(CROSSING_CORNERS); do \
 	    corner=$${pair%%:*}; \
