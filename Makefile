@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/cinreg_core.toml
 CORNER := tt_27c_1v20
 MAIN_BENCHES := regulate accuracy loadstep stability iq
 
-.PHONY: all schematics netlists layout extracted kit-rules png sim tcltest signoff pending test crossings clean
+.PHONY: all schematics netlists layout extracted kit-rules png sim tcltest signoff pending test crossings usage clean
 
 all: netlists
 
@@ -102,6 +102,21 @@ crossings: netlists extracted
 	    tail -n 1 build/crossings/$$corner.txt; \
 	done
 	tclsh crossings/report.tcl build/crossings $(foreach pair,$(CROSSING_CORNERS),$(firstword $(subst :, ,$(pair)))) > doc/crossings.rst
+
+# CASES OUTSIDE THE ROWS, OUTSIDE CI
+# Load steps from 5 uA in each range, a range change under 300 uA, the supply
+# current with EN low and the quiescent current, at every corner. The figures
+# are printed, and a missed row is reported, not stopped on.
+USAGE := usage/cinreg_usage.toml
+USAGE_CORNERS := tt_27c_1v20,ss_m40c_1v05,ss_85c_1v05,ff_85c_1v32
+
+usage: netlists extracted
+	@mkdir -p build/usage
+	-signoff sim $(USAGE) usage_step --corner $(USAGE_CORNERS) --at range=0,1 \
+	    --samples 0 -j 4 --out build/usage/step > build/usage/step.txt 2>&1
+	-signoff sim $(USAGE) usage_range usage_disabled iq --corner $(USAGE_CORNERS) \
+	    --samples 0 -j 4 --out build/usage/other > build/usage/other.txt 2>&1
+	@grep -h '^usage_\|^iq ' build/usage/step.txt build/usage/other.txt
 
 # CI
 tcltest:
