@@ -768,3 +768,20 @@ High range after RANGE rises
   Run "rl30" reads 80.2 mV at tt and 34.9 to 97.6 mV at the other
   corners, and ``make crossings`` 44.6 to 104.9 mV (68.6 mV at ss -40 C,
   1.32 V).
+
+Cases outside the rows
+----------------------
+
+Runs of ``make usage`` on the extracted core (run "usage1"). The figures
+are in the README.
+
+- Symptom: a low-range step from 5 to 300 uA in 1 us takes the output
+  through ground at tt and both ss corners. From 5 uA, the high-range step
+  to 10 mA undershoots by 174 to 420 mV, and a range change under 300 uA
+  moves the output by up to 382 mV.
+- Symptom: with EN low, the core draws 1 to 154 uA from VIN (VOUT at 0 V),
+  and at ff 85 C, 1.32 V the quiescent current is 140 uA in the low range
+  and 367 uA in the high range.
+- Cause: not analysed yet. No row of the specification holds these cases.
+- Fix: open. The three misses stand in the pending list, and the README
+  gives every figure.

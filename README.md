@@ -171,6 +171,35 @@ and the output then falls much further than the range_switch figures. Hold
 RANGE for longer than the delay. With EN low the supply current is not
 bounded and can exceed the low range's quiescent current.
 
+## Cases outside the rows
+
+An integrator meets cases that no row of the specification holds. We ran
+them once on the extracted core with `make usage` (run "usage1", on
+revision d370c79), and each load step is judged only after the guard has
+found the loop with gain before it. Steps have 1 us edges, as in the
+specification's load step.
+
+| Case | tt | ss -40 C | ss 85 C | ff 85 C |
+|---|---|---|---|---|
+| Low range, 5 to 300 uA: undershoot | 1119 mV | 1169 mV | 1147 mV | 93.6 mV |
+| High range, 5 uA to 10 mA: undershoot | 174.1 mV | 420.1 mV | 216.3 mV | 42.7 mV |
+| High range, 10 mA to 5 uA: overshoot | 190.4 mV | 211.5 mV | 202.7 mV | 71.3 mV |
+| RANGE rises under 300 uA: largest move | 90.9 mV | 173.4 mV | 106.3 mV | 157.5 mV |
+| RANGE falls under 300 uA: largest move | 173.9 mV | 381.7 mV | 171.8 mV | 135.9 mV |
+| Supply current, EN low, 160 kOhm load | 106.9 uA | 48.2 uA | 1.0 uA | 153.9 uA |
+| Quiescent current, low range, 5 uA load | 3.82 uA | 0.73 uA | 4.74 uA | 140.0 uA |
+| Quiescent current, high range, 5 uA load | 44.5 uA | 19.8 uA | 45.9 uA | 366.8 uA |
+
+In the low range a full-range step in 1 us pulls the output through
+ground at every corner but ff 85 C (the bench's ideal current sink takes
+it below 0 V). Load in the low range must therefore rise slowly, and we
+have not yet measured how slowly. From 5 uA, the high range misses the
+120 mV of the specification's step from 0.1 mA, and a range change under
+300 uA moves the output far more than the 40 mV that the specification
+sets under 100 uA. The quiescent current is bounded only at typical, and
+at ff 85 C, 1.32 V it is some 37 times the typical low-range figure. The
+three misses stand in `signoff/pending`.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -182,6 +211,7 @@ bounded and can exceed the low range's quiescent current.
 | `meas/` | Tcl measurements: Tian's loop gain (`tian.tcl`) and the ringing window (`ring.tcl`) |
 | `layout/` | Magic Tcl layout script of the core, the project's extraction (`extract.tcl`, `extract_names.py`, `make extracted`), the kit-rule script (`kit_rules.py`), the PNG writer |
 | `crossings/` | configuration and report of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
+| `usage/` | configuration of the runs of cases that no row holds (`make usage`, outside CI) |
 | `tests/` | tcltest cases (`tests/all.tcl`), their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configuration, the copied limits of the specification, the pending list |
 | `doc/` | design review, design failures, crossings report, layout picture |
