@@ -76,11 +76,16 @@ doc/layout.png: build/cinreg_core.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py build/cinreg_core.gds $@
 
 # MAIN BENCHES AT TYPICAL, ON THE EXTRACTED CORE
+# Every bench runs, so that each prints its figures. signoff sim exits 1 on a
+# missed row and on a fault alike, so the target fails at the end and names
+# the benches, and their output says which it was.
 sim: netlists extracted
-	@for bench in $(MAIN_BENCHES); do \
+	@failed=""; \
+	for bench in $(MAIN_BENCHES); do \
 	    echo "== $$bench"; \
-	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sim: missed rows or faults in:$$failed"; exit 1; fi
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench and the range-load step at the corners that

@@ -137,14 +137,16 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 ```
-make sim     # main benches at typical, with their figures
+make sim     # main benches at typical on the extracted core, with their figures
 make test    # CI: netlists, tcltest cases, signoff run, pending list
 ```
 
-`.ci/run` (which runs `make test`) took 17 minutes on the eight-core
-machine for the run above, both configurations included. It needs magic,
-netgen and KLayout as well, for the layout, its checks, the extraction
-and `make png`.
+Both need magic, netgen and KLayout as well, for the layout, its checks
+and the extraction (and `make png`). `make sim` runs every bench and then
+exits 1 if any missed a row or failed, naming them. At typical that is
+`loadstep`, whose release_overshoot is pending. `.ci/run` (which runs
+`make test`) took 17 minutes on the eight-core machine for the run above,
+both configurations included.
 
 ## Ports
 
