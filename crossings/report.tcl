@@ -130,8 +130,9 @@ proc main {arguments} {
         "Its ranges also allow the crossings below, which no locked row holds. We run" \
         "the shortest bench of each block there once, outside CI: ``bias_start`` for" \
         "the bias, ``accuracy`` and ``stability`` for the regulating loop. We also" \
-        "run ``range_load``, the full load step drawn at the delay after RANGE" \
-        "rises that the README allows, with EN and RANGE from CMOS gates.\n" \
+        "run ``range_load``, the full load step drawn at the delay that the README" \
+        "allows, after RANGE rises and after EN with RANGE high, with EN and RANGE" \
+        "from CMOS gates.\n" \
         "``crossings/cinreg_crossings.toml`` includes the project's configuration and" \
         "adds these corners. ``make crossings`` runs ``signoff sim`` on it one corner" \
         "at a time, with the supply held at the corner's own, and writes this file." \
