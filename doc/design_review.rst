@@ -213,6 +213,11 @@ signoff/cinreg.toml`` on the extracted core at every corner.
      - README and pending reasons corrected, with a delay that
        ``range_load`` meets.
      - ``range_load`` at every corner and crossing
+   * - 17
+     - The README allowed full load once the output settled after EN with
+       RANGE high, before the high range is in.
+     - The README allows it 30 us after EN.
+     - enable_load_undershoot at every corner and crossing
 
 Offset by device group
 ----------------------

@@ -769,6 +769,27 @@ High range after RANGE rises
   corners, and ``make crossings`` 44.6 to 104.9 mV (68.6 mV at ss -40 C,
   1.32 V).
 
+Full load after EN with RANGE high
+----------------------------------
+
+- Symptom: the README allowed the full load as soon as the output had
+  settled after EN with RANGE high. ``range_load`` with RANGE high at
+  0.5 us, EN at 1 us and the step drawn 11 us after EN read 195.8 mV at
+  tt, extracted, below the output over the microsecond before the step
+  (169.7 mV below the settled 0.7946 V). In the same deck without that
+  step, the output settled within 2 % 10.63 us after EN.
+- Cause: after EN with RANGE high the output comes up and settles on the
+  low-range path. HI rises about 6.6 us after EN at tt, and the
+  amplifier's high-range sections are in some 6 us later, so settling says
+  nothing about the high range. No bench drew the load step after EN with
+  RANGE high.
+- Fix: no circuit change. The README allows the full load 30 us after EN
+  with RANGE high, as after RANGE rises. ``range_load`` draws that step in
+  a second run, held by the project row enable_load_undershoot. Run
+  "el30" reads 80.5 mV at tt and 34.9 to 97.5 mV at the other corners,
+  and ``make crossings`` 44.7 to 106.3 mV (at ss 85 C, 1.05 V with fast
+  passives).
+
 Cases outside the rows
 ----------------------
 

@@ -53,11 +53,12 @@ the channel at the left.
 
 Every figure below is from run "ci6": `.ci/run` on a clean clone of
 revision 84737fa (`signoff run signoff/cinreg.toml` and `signoff run
-signoff/cinreg_core.toml`), except the range_load_undershoot row, which
-is from run "rl30": `signoff sim signoff/cinreg.toml range_load --corner
-CORNER --samples 0` at each corner on revision 637586f, with the step drawn
-at the delay that the Ports section gives. Every one is simulated on the
-drawn core, extracted by `make extracted`; none comes from the schematic.
+signoff/cinreg_core.toml`), except the range_load_undershoot and
+enable_load_undershoot rows, which are from run "el30": `signoff sim
+signoff/cinreg.toml range_load --corner CORNER --samples 0` at each corner
+on revision 9037e75, with each step drawn at the delay that the Ports
+section gives. Every one is simulated on the drawn core, extracted by
+`make extracted`; none comes from the schematic.
 The corners are tt 27 C 1.20 V, ss -40 C 1.05 V, ss 85 C 1.05 V and ff
 85 C 1.32 V.
 Every row that is not met stands in `signoff/pending`, with its reason.
@@ -99,7 +100,8 @@ The project's own rows:
 | pm_high_1m | at least 45 deg | 66.2 deg | 81.8 deg | 73.0 deg | 69.3 deg | met |
 | booster_margin_* | at least 45 deg | 93 to 105 deg | 73 to 99 deg | 91 to 106 deg | 79 to 106 deg | met |
 | ramp_sustained_ripple | at most 1 mV | 0.0005 mV | 0.0011 mV | 0.0005 mV | 0 mV | met |
-| range_load_undershoot | at most 120 mV | 80.2 mV | 80.2 mV | 97.6 mV | 34.9 mV | met |
+| range_load_undershoot | at most 120 mV | 80.1 mV | 80.2 mV | 97.6 mV | 34.9 mV | met |
+| enable_load_undershoot | at most 120 mV | 80.5 mV | 80.2 mV | 97.5 mV | 34.9 mV | met |
 | release_overshoot | at most 120 mV | 132.7 mV | 149.2 mV | 148.8 mV | 60.6 mV | pending |
 
 signoff noted that some operating points of the accuracy, stability,
@@ -115,11 +117,12 @@ Miller fault of the regulator's configuration is caught by pm_high_full.
 
 The crossings of the specification's ranges that no locked corner holds
 are run outside CI by `make crossings`, whose report is "Crossings of the
-specification's ranges". In its run on revision 2a1315d, pm_low_light
+specification's ranges". In its run on revision 9037e75, pm_low_light
 misses at ff -40 C at both ends of the supply range, with fast passives
 (37.5 deg at 1.32 V, 40.2 deg at 1.05 V). Every other row is met at the
-seven crossings, range_load_undershoot included (at most 104.9 mV, at
-ss 85 C, 1.05 V with fast passives).
+seven crossings, range_load_undershoot (at most 104.9 mV) and
+enable_load_undershoot (at most 106.3 mV) included, both at ss 85 C,
+1.05 V with fast passives.
 
 The rows of signoff/cinreg.toml run on netlists that `make extracted`
 writes in build/pex. Magic extracts each drawn cell flat, with capacitance
@@ -164,14 +167,14 @@ The high range is released through an RC delay after RANGE rises (or
 after EN, with RANGE high), and not before the high-range pass current is
 up. On the drawn core HI rises about 6 us after RANGE at typical and 13 us
 at ss -40 C, and the amplifier's sections are in some 6 us later. The full
-10 mA load may be drawn 30 us after RANGE rises. Before that, the load must
-stay within the low range. After EN with RANGE high, the load must stay
-within the low range until the output has settled, which at ss -40 C takes
-longer than 20 us (pending row enable_settle). A RANGE pulse shorter than
-this release delay still releases the high range after RANGE has fallen,
-and the output then falls much further than the range_switch figures. Hold
-RANGE for longer than the delay. With EN low the supply current is not
-bounded and can exceed the low range's quiescent current.
+10 mA load may be drawn 30 us after RANGE rises. After EN with RANGE high,
+the full load may likewise be drawn 30 us after EN, and not before,
+because the output settles before the high range is in. Until then, in
+either case, the load must stay within the low range. A RANGE pulse
+shorter than this release delay still releases the high range after RANGE
+has fallen, and the output then falls much further than the range_switch
+figures. Hold RANGE for longer than the delay. With EN low the supply
+current is not bounded and can exceed the low range's quiescent current.
 
 ## Cases outside the rows
 
