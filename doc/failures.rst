@@ -790,6 +790,29 @@ Full load after EN with RANGE high
   and ``make crossings`` 44.7 to 106.3 mV (at ss 85 C, 1.05 V with fast
   passives).
 
+Extracted netlist that changed from run to run
+----------------------------------------------
+
+- Symptom: ``.ci/run`` on a clean clone of 9c670f6 failed
+  vout_low_mismatch and vout_high_mismatch: at ss_m40c_1v05, 1.05 V,
+  mismatch sample 17 of ``accuracy`` gave no value, because the DC sweep
+  of the high range found no operating point at vstep 0.9375 and
+  ngspice's transient fallback stopped with "timestep too small". The run
+  before it, on 502de2c, had a value for every sample, and no circuit or
+  layout had changed between them.
+- Cause: Magic writes the coupling capacitors of the extraction in an
+  order, and with their terminals in an order, that differ from run to
+  run. Two extractions of the same layout held the same devices and
+  capacitors, in other orders. The order sets ngspice's node numbering,
+  and this sample's operating-point search converged in one order and not
+  in the other. Rerun by hand on the failing netlist, it failed again.
+- Fix: ``layout/extract.tcl`` sorts each capacitor's terminals and the
+  capacitors themselves, so that two extractions of one layout give the
+  same file. ``accuracy`` with its 30 samples at ss_m40c_1v05 then gave a
+  value for every sample (vout_low_mismatch 0.7812 V, vout_high_mismatch
+  0.8159 V, 3 sigma). The search itself is no more robust than before: a
+  changed layout can meet such a sample again.
+
 Cases outside the rows
 ----------------------
 

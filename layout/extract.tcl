@@ -59,7 +59,31 @@ foreach node [lsort -unique $loose] {
         append ties "Rfloat[incr count] $node VSS 1e15\n"
     }
 }
-regsub -line {^\.ends.*$} $text "$ties&" text
+
+# Magic writes the coupling capacitors in an order, and with their terminals
+# in an order, that change from run to run. The order sets ngspice's node
+# numbering and so the path of its operating-point search, and one mismatch
+# sample at ss -40 C converged in one order and not in another. Each
+# capacitor here has its terminals sorted, and the capacitors stand sorted
+# and renumbered before the ties, so that the same layout always gives the
+# same netlist.
+set others {}
+set capacitors {}
+foreach line [split $text "\n"] {
+    if {[string match C* $line]} {
+        set words [regexp -all -inline {\S+} $line]
+        lappend capacitors [list {*}[lsort [lrange $words 1 2]] {*}[lrange $words 3 end]]
+    } else {
+        lappend others $line
+    }
+}
+set count 0
+set sorted {}
+foreach capacitor [lsort $capacitors] {
+    append sorted "C[incr count] [join $capacitor]\n"
+}
+set text [join $others "\n"]
+regsub -line {^\.ends.*$} $text "$sorted$ties&" text
 
 set file [open $cell.spice w]
 puts -nonewline $file $text
