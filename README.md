@@ -127,9 +127,10 @@ enable_load_undershoot (at most 106.3 mV) included, both at ss 85 C,
 The rows of signoff/cinreg.toml run on netlists that `make extracted`
 writes in build/pex. Magic extracts each drawn cell flat, with capacitance
 only and the parallel fingers of every device merged, and the nets carry
-the schematic's names, so that the benches' probes reach them. signoff
-takes each as the cell's `extracted` netlist after matching it with the
-schematic and with Magic's capacitance.
+the schematic's names, so that the benches' probes reach them. The
+capacitors are written in a fixed order, so that one layout always gives
+the same netlist. signoff takes each as the cell's `extracted` netlist
+after matching it with the schematic and with Magic's capacitance.
 
 ## Setting up
 
