@@ -34,8 +34,18 @@ regsub -all -line {^(X\S+ .* sg13_lv_[np]mos .*)$} $text {\1 pre_layout=0} text
 # A resistor body is a node of its own that carries only capacitance, and
 # ngspice finds no operating point with it floating. It gets 1e15 Ohm to VSS,
 # as in signoff's own extraction.
+#
+# Magic writes the coupling capacitors in an order, and with their terminals
+# in an order, that change from run to run. The order sets ngspice's node
+# numbering and so the path of its operating-point search, and one mismatch
+# sample at ss -40 C converged in one order and not in another. The
+# capacitors are therefore taken out here, each with its terminals sorted,
+# and written back below, sorted and renumbered before the ties, so that the
+# same layout always gives the same netlist.
 set terminals {}
 set loose {}
+set capacitors {}
+set others {}
 foreach line [split $text "\n"] {
     set words [regexp -all -inline {\S+} $line]
     switch -glob -- [lindex $words 0] {
@@ -49,32 +59,17 @@ foreach line [split $text "\n"] {
         }
         C* {
             lappend loose {*}[lrange $words 1 2]
+            lappend capacitors [list {*}[lsort [lrange $words 1 2]] {*}[lrange $words 3 end]]
+            continue
         }
     }
+    lappend others $line
 }
 set count 0
 set ties {}
 foreach node [lsort -unique $loose] {
     if {![dict exists $terminals $node] && [lsearch -exact $ports $node] < 0 && $node ne "0"} {
         append ties "Rfloat[incr count] $node VSS 1e15\n"
-    }
-}
-
-# Magic writes the coupling capacitors in an order, and with their terminals
-# in an order, that change from run to run. The order sets ngspice's node
-# numbering and so the path of its operating-point search, and one mismatch
-# sample at ss -40 C converged in one order and not in another. Each
-# capacitor here has its terminals sorted, and the capacitors stand sorted
-# and renumbered before the ties, so that the same layout always gives the
-# same netlist.
-set others {}
-set capacitors {}
-foreach line [split $text "\n"] {
-    if {[string match C* $line]} {
-        set words [regexp -all -inline {\S+} $line]
-        lappend capacitors [list {*}[lsort [lrange $words 1 2]] {*}[lrange $words 3 end]]
-    } else {
-        lappend others $line
     }
 }
 set count 0
