@@ -46,50 +46,48 @@ iload vout 0 pwl(0 0 {load_rise} 0 {load_rise+1u} 9.9m)
 .control
 set num_threads=1
 save v(vout) v(vin) v(celsius) v(xcore.hi) v(xcore.xamp.foldr) v(xcore.gate) v(xcore.xamp.sinkr)
-tran 5n 111u 0 20n
-let temperature = v(celsius)[0]
-echo temp $&temperature > guard.txt
 
-set line = ( point early )
-foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
-  meas tran probe find v($node) at=89.9u
-  set line = ( $line $&probe )
-  unlet probe
+* Each run: the time at which RANGE rises, the time of the step, and the
+* span before the step over which the settled output is read. Every vector
+* below is first made before the first run, in the constants plot, so that
+* the later runs see it, as in the enable bench.
+compose range_rises values 60e-6 0.5e-6
+compose load_rises values 90e-6 31e-6
+compose spans values 5e-6 1e-6
+set points = ( early enabled )
+set figures = ( range_undershoot_mv enable_undershoot_mv )
+let index = 0
+foreach point $points
+  let rise = range_rises[index]
+  let load = load_rises[index]
+  let stop = load + 21e-6
+  let before = load - spans[index]
+  let probe_at = load - 0.1e-6
+  alterparam range_rise = $&rise
+  alterparam load_rise = $&load
+  reset
+  tran 5n $&stop 0 20n
+  if index = 0
+    let temperature = v(celsius)[0]
+    echo temp $&temperature > guard.txt
+  end
+
+  set line = ( point $point )
+  foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
+    meas tran probe find v($node) at=$&probe_at
+    set line = ( $line $&probe )
+    unlet probe
+  end
+  echo $line >> guard.txt
+  meas tran vbefore avg v(vout) from=$&before to=$&load
+  meas tran vlowest min v(vout) from=$&load to=$&stop
+  let undershoot = (vbefore - vlowest) * 1000
+  let number = index + 1
+  set figure = $figures[$&number]
+  echo figure $figure $&undershoot $point >> guard.txt
+  unlet vbefore vlowest
+  let index = index + 1
 end
-echo $line >> guard.txt
-meas tran vbefore avg v(vout) from=85u to=90u
-meas tran vlowest min v(vout) from=90u to=111u
-let range_undershoot = (vbefore - vlowest) * 1000
-echo figure range_undershoot_mv $&range_undershoot early >> guard.txt
-
-* RANGE HIGH BEFORE EN, STEP 30 US AFTER EN
-* The settled output is read over the microsecond before the step.
-* The times are kept as variables, because the new run's plot does not
-* hold the first run's vectors.
-let step = 31e-6
-set enable_step = $&step
-let time = step - 1e-6
-set enable_before = $&time
-let time = step - 0.1e-6
-set enable_probe = $&time
-let time = step + 21e-6
-set enable_stop = $&time
-alterparam range_rise=0.5u
-alterparam load_rise=$enable_step
-reset
-tran 5n $enable_stop 0 20n
-
-set line = ( point enabled )
-foreach node vin vout xcore.xamp.foldr xcore.gate xcore.xamp.sinkr
-  meas tran probe find v($node) at=$enable_probe
-  set line = ( $line $&probe )
-  unlet probe
-end
-echo $line >> guard.txt
-meas tran vsettled avg v(vout) from=$enable_before to=$enable_step
-meas tran vdip min v(vout) from=$enable_step to=$enable_stop
-let enable_undershoot = (vsettled - vdip) * 1000
-echo figure enable_undershoot_mv $&enable_undershoot enabled >> guard.txt
 .endc
 
 .end
