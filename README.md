@@ -147,8 +147,8 @@ make test    # CI: netlists, tcltest cases, signoff run, pending list
 
 Both need magic, netgen and KLayout as well, for the layout, its checks
 and the extraction (and `make png`). `make sim` runs every bench and then
-exits 1 if any missed a row or failed, naming them. At typical that is
-`loadstep`, whose release_overshoot is pending. `.ci/run` (which runs
+fails (make exits 2) if any missed a row or failed, naming them. At
+typical that is `loadstep`, whose release_overshoot is pending. `.ci/run` (which runs
 `make test`) took 17 minutes on the eight-core machine for the run above,
 both configurations included.
 
